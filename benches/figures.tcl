@@ -1,0 +1,270 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# figures.tcl    bench figures from raw ngspice measures
+# ---------------------------------------------------------------------------
+# Usage: tclsh benches/figures.tcl BENCH FILE
+# FILE holds the lines that a bench deck echoes ("key value ..."). Each figure
+# is printed as "name = number". Any missing, garbled or non-finite input is
+# an error, so that a bench that measured nothing can never print a figure.
+
+namespace eval figures {}
+
+# ---------------------------------------------------------------------------
+# Input
+# ---------------------------------------------------------------------------
+
+proc figures::number {word} {
+    if {![string is double -strict $word] || [string match -nocase *nan* $word]
+        || [string match -nocase *inf* $word]} {
+        error "not a finite number: '$word'"
+    }
+    return [expr {double($word)}]
+}
+
+# Records {key {numbers...}} of one bench; the first line names the bench.
+proc figures::read_measured {path bench} {
+    if {![file readable $path]} {
+        error "no measures: $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "bench $bench"} {
+        error "$path is not from bench $bench"
+    }
+    set records {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 2} {
+            error "unparsed line in $path: '$line'"
+        }
+        set values {}
+        foreach word [lrange $words 1 end] {
+            lappend values [number $word]
+        }
+        lappend records [list [lindex $words 0] $values]
+    }
+    return $records
+}
+
+proc figures::select {records key {count {}}} {
+    set found {}
+    foreach record $records {
+        lassign $record name values
+        if {$name eq $key} {
+            if {$count ne {} && [llength $values] != $count} {
+                error "record '$key' has [llength $values] values, not $count"
+            }
+            lappend found $values
+        }
+    }
+    if {![llength $found]} {
+        error "no '$key' record"
+    }
+    return $found
+}
+
+proc figures::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ---------------------------------------------------------------------------
+# Arithmetic
+# ---------------------------------------------------------------------------
+
+proc figures::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Sample variance, n - 1 in the denominator.
+proc figures::variance {values} {
+    if {[llength $values] < 2} {
+        error "a variance needs two values or more"
+    }
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {$sum / ([llength $values] - 1)}]
+}
+
+# Signed relative error in percent.
+proc figures::error_pct {measured reference} {
+    if {$reference == 0} {
+        error "reference current is zero"
+    }
+    return [expr {100.0 * ($measured - $reference) / $reference}]
+}
+
+# Magnitude of a relative change in percent, whatever its sign.
+proc figures::change_pct {after before} {
+    return [expr {abs([error_pct $after $before])}]
+}
+
+# The value of largest magnitude, returned with its sign.
+proc figures::worst {values} {
+    set chosen [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($chosen)} {
+            set chosen $value
+        }
+    }
+    return $chosen
+}
+
+# Phase margin from the loop-gain phase (degrees) at unity gain. The loop is
+# negative feedback, so its phase starts near 0 and falls; any multiple of
+# 360 degrees is taken out first.
+proc figures::phase_margin {phase} {
+    set wrapped [expr {fmod($phase, 360.0)}]
+    if {$wrapped > 0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    }
+    return [expr {180.0 + $wrapped}]
+}
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# state CHECK ROW WRITTEN_V ILED; supply IVDD IVDDL (source currents, negative
+# when sourcing); ledavg ROW IAVG; vlogic V
+proc figures::column {records} {
+    set vlogic [lindex [select $records vlogic 1] 0 0]
+    set on {}
+    set states [select $records state 4]
+    foreach state $states {
+        lassign $state check row written current
+        if {$check == 0} {
+            lappend on $current
+        }
+    }
+    if {[llength $on] != 16} {
+        error "expected 16 pixels in check 0, found [llength $on]"
+    }
+    set average [mean $on]
+    if {$average <= 0} {
+        error "mean LED current is not positive"
+    }
+
+    # PWM: a pixel is on above half the mean on-current
+    set errors 0
+    foreach state $states {
+        lassign $state check row written current
+        set bit [expr {$written > 0.5 * $vlogic}]
+        set lit [expr {$current > 0.5 * $average}]
+        if {$bit != $lit} {
+            incr errors
+        }
+    }
+    if {[llength $states] != 64} {
+        error "expected 64 pixel states, found [llength $states]"
+    }
+
+    # overhead: supply current less the LED currents
+    lassign [lindex [select $records supply 2] 0] vdd_current logic_current
+    set led_sum 0.0
+    foreach record [select $records ledavg 2] {
+        set led_sum [expr {$led_sum + [lindex $record 1]}]
+    }
+    set overhead [expr {-($vdd_current + $logic_current) - $led_sum}]
+
+    print iled_code32_ua [expr {$average * 1e6}]
+    print spread_var_pct2 [expr {[variance $on] / $average ** 2 * 1e4}]
+    print pwm_errors $errors
+    print overhead_ua [expr {$overhead * 1e6}]
+}
+
+# copier CODE VF IDAC ILED VSD_PROG VSD_DISP; per code the error of largest
+# magnitude over the forward voltages is printed, with its sign
+proc figures::copier {records} {
+    set codes {}
+    foreach record [select $records copier 6] {
+        lassign $record code vf dac led programming display
+        set code [expr {int($code)}]
+        if {$code ni $codes} {
+            lappend codes $code
+        }
+        lappend errors($code) [error_pct $led $dac]
+        print [format "vsd_program_code%d_v" $code] $programming
+        print [format "vsd_display_code%d_vf%.1f_v" $code $vf] $display
+    }
+    if {[lsort -integer $codes] ne {8 63}} {
+        error "copier records for codes $codes, not 8 and 63"
+    }
+    foreach code $codes {
+        print error_code${code}_pct [worst $errors($code)]
+    }
+}
+
+# settling I_SHORT I_LONG: code 8 after a 15 us row and after a 150 us row
+proc figures::settling {records} {
+    lassign [lindex [select $records settling 2] 0] short long
+    print error_code8_pct [error_pct $short $long]
+}
+
+# droop CASE I_START I_END, for the LED held on and held off
+proc figures::droop {records} {
+    set changes {}
+    foreach record [select $records droop 3] {
+        lassign $record case start end
+        lappend changes [change_pct $end $start]
+    }
+    if {[llength $changes] != 2} {
+        error "expected two droop records, found [llength $changes]"
+    }
+    print droop_pct [tcl::mathfunc::max {*}$changes]
+}
+
+# vf I_2V5 I_3V5
+proc figures::vf {records} {
+    lassign [lindex [select $records vf 2] 0] low high
+    print change_pct [change_pct $high $low]
+}
+
+# monitor POINT VTEST IMON IPIXEL; every point is printed, the worst last
+proc figures::monitor {records} {
+    set errors {}
+    foreach record [select $records monitor 4] {
+        lassign $record point vtest mon pixel
+        set value [error_pct $mon $pixel]
+        lappend errors $value
+        print error_pct $value
+    }
+    print worst_error_pct [worst $errors]
+}
+
+# loop CASE UNITY_GAIN_HZ PHASE_DEG; the lowest margin over the cases
+proc figures::loop {records} {
+    set margins {}
+    foreach record [select $records loop 3] {
+        lassign $record case frequency phase
+        if {$frequency <= 0} {
+            error "loop case $case has no unity-gain frequency"
+        }
+        lappend margins [phase_margin $phase]
+    }
+    print phase_margin_deg [tcl::mathfunc::min {*}$margins]
+}
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    lassign $argv bench path
+    set benches {column copier settling droop vf monitor loop}
+    if {[llength $argv] != 2 || $bench ni $benches} {
+        puts stderr "usage: figures.tcl [join $benches |] FILE"
+        exit 2
+    }
+    if {[catch {figures::$bench [figures::read_measured $path $bench]} message]} {
+        puts stderr "figures.tcl $bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------------------
+# figures.test    known answers of the bench figures
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root benches figures.tcl]
+set cases [file join $root tests cases]
+
+# figures printed for a case file, as a dict
+proc figures_of {bench name} {
+    global script cases
+    set output [exec tclsh $script $bench [file join $cases $name] 2>@1]
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            dict lappend found $key $value
+        }
+    }
+    return $found
+}
+
+proc near {value expected {tolerance 1e-3}} {
+    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
+}
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+test column-mean "mean LED current in uA" -body {
+    near [dict get [figures_of column column_known.txt] iled_code32_ua] 1.0
+} -result 1
+
+test column-spread "relative variance in %^2, n-1 in the denominator" -body {
+    near [dict get [figures_of column column_known.txt] spread_var_pct2] [expr {16.0 / 15.0}]
+} -result 1
+
+test column-pwm "one pixel lit against a written 0" -body {
+    dict get [figures_of column column_known.txt] pwm_errors
+} -result 1
+
+test column-overhead "supply current less LED current, sign of the sources" -body {
+    near [dict get [figures_of column column_known.txt] overhead_ua] 5.0
+} -result 1
+
+test copier-worst "error of largest magnitude, with its sign" -body {
+    set found [figures_of copier copier_known.txt]
+    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
+} -result {1 1}
+
+test copier-order "the same worst in the other order" -body {
+    set found [figures_of copier copier_reordered.txt]
+    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
+} -result {1 1}
+
+test settling-sign "short row against the long row" -body {
+    near [dict get [figures_of settling settling_known.txt] error_code8_pct] -1.0
+} -result 1
+
+test droop-falling "a falling current is a positive droop" -body {
+    near [dict get [figures_of droop droop_falling.txt] droop_pct] 8.0
+} -result 1
+
+test droop-order "the worse case in either position" -body {
+    near [dict get [figures_of droop droop_reordered.txt] droop_pct] 8.0
+} -result 1
+
+test vf-falling "a loss is a positive change" -body {
+    near [dict get [figures_of vf vf_falling.txt] change_pct] 10.0
+} -result 1
+
+test vf-rising "a gain is a positive change" -body {
+    near [dict get [figures_of vf vf_rising.txt] change_pct] 1.5
+} -result 1
+
+test monitor-points "every point printed, worst by magnitude" -body {
+    set found [figures_of monitor monitor_known.txt]
+    set points [dict get $found error_pct]
+    list [llength $points] [near [lindex $points 0] 0.8] [near [dict get $found worst_error_pct] -1.0]
+} -result {3 1 1}
+
+test loop-margin "phase margin is 180 plus the phase at unity gain" -body {
+    near [dict get [figures_of loop loop_known.txt] phase_margin_deg] 55.0
+} -result 1
+
+test loop-wrapped "whole turns of phase are taken out" -body {
+    near [dict get [figures_of loop loop_wrapped.txt] phase_margin_deg] 55.0
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+foreach {name bench file} {
+    missing-file vf no_such_file.txt
+    garbled-number vf garbled_number.txt
+    not-a-number vf garbled_nan.txt
+    short-line settling garbled_line.txt
+    wrong-bench vf wrong_bench.txt
+    missing-record droop wrong_bench.txt
+    missing-pixels column column_short.txt
+} {
+    test fails-$name "a bad input exits non-zero and prints no figure" -body {
+        set status [catch {exec tclsh $script $bench [file join $cases $file]} output]
+        list $status [regexp { = } $output]
+    } -result {1 0}
+}
+
+cleanupTests

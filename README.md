@@ -1,0 +1,103 @@
+# biolux-column
+
+biolux-column is the pixel-drive column IP for a GaN micro-LED microdisplay
+backplane on SKY130 (sky130A). One column holds sixteen current-programmed
+pixels and the circuits at the column's edge: a 6-bit current DAC, a
+precharge buffer, three 1.8 V to 5 V level shifters and a test-mode monitor
+conveyor. Every LED current is held to 3 % (3 sigma) across the column with no
+per-pixel trim.
+
+Each pixel is a current copier. While its row is programmed, its 5 V PMOS
+source is diode-connected through the column line, sinks the DAC's current,
+and stores the resulting gate voltage on a 242 fF MIM capacitor. The source's
+own threshold and mobility therefore cancel. A PMOS cascode under the source
+keeps its drain voltage the same while programming and while driving the LED,
+and both calibration switches land on the column line, where a half-size
+dummy and 1 pF absorb their charge. A one-bit latch in the pixel switches the
+LED for binary-coded PWM.
+
+## 1. Block diagram
+
+```
+            vdd (5 V)                          vddl (1.8 V)
+              |                                     |
+ iref -----> [bias] -- nbias, ncasc, ntail, vcas ---+
+                |                                   |
+ code[5:0] --> [current_dac] --- col ---+-- pixel 0 ---- led0
+                  | rep                 |   ...
+                  v                     +-- pixel 15 --- led15
+ pre ---> [level_shifter] --> [precharge] --> col
+ pwm ---> [level_shifter] --> data, data_b (latch writes)
+ test --> [level_shifter] --> [monitor_conveyor] <-- monl (monitor switches)
+                                   |
+                                   +--> mon (copy of the selected pixel's current)
+```
+
+| Leaf | Source | Contents |
+|------|--------|----------|
+| pixel | xschem/pixel.sch | source W 1 L 4, cascode, gate switch with half-size dummy, column switch, 242 fF storage capacitor, LED-enable and monitor switches, 5 V latch |
+| current_dac | xschem/current_dac.sch | 6 binary-weighted cascoded NMOS bits of 31.25 nA, steered by 1.8 V logic, and a replica half |
+| bias | xschem/bias.sch | cascoded iref diode, ncasc, ntail and vcas (a PMOS diode on vdd) |
+| precharge | xschem/precharge.sch | replica pixel, five-transistor OTA in unity gain, output switch to col |
+| level_shifter | xschem/level_shifter.sch | cross-coupled shifter with 5 V output inverters |
+| monitor_conveyor | xschem/monitor_conveyor.sch | regulated PMOS cascode in its own well, wide-swing cascoded mirror, power-down and park switch |
+
+spice/column.spice joins the leaves into the column and spice/wire_loads.spice
+holds the estimated wire loads of the column and row lines.
+
+## 2. Use
+
+The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Tcl and the
+sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
+signed off.
+
+The column at the typical corner (netlists, then the column bench and its
+figures):
+
+    make column
+
+The tests (the project's own tests, then `signoff run signoff/column.toml`
+whole, then the open items in signoff/pending):
+
+    make test
+
+.ci/run installs what the tests use and calls `make test`.
+
+## 3. Results
+
+The following table is the sign-off table (spec/table.md) of the run
+`signoff run signoff/column.toml` made on 2026-12-22 with the schematics of
+this revision. Every figure comes from the schematic (no layout exists yet).
+The model, sequencer and flow rows are not built and are listed in
+signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| mean LED current at code 32 | 0.95 to 1.05 | 0.99974 | uA | tt | met, schematic |
+| pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met, schematic |
+| spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.00081 | %^2 | tt, mean of 10 samples | met, schematic |
+| copier error, code 8 | -3 to 3 | 1.64 | % | fs | met, schematic |
+| copier error, code 63 | -3 to 3 | -0.26 | % | sf | met, schematic |
+| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.18 | % | ff, 70 C | met, schematic |
+| code 8 settling in a 15 us row | -2 to 2 | 0.22 | % | sf | met, schematic |
+| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.032 | % | ss | met, schematic |
+| monitor reading error, codes 8 to 63 | -1 to 1 | -0.37 | % | sf, 70 C | met, schematic |
+| display-mode overhead current | at most 40 | 11.1 | uA | tt | met, schematic |
+| precharge loop phase margin | at least 60 | 77.7 | deg | ff | met, schematic |
+| conveyor loop phase margin | at least 60 | 87.8 | deg | ff | met, schematic |
+| model against transistors, code 32 | -2 to 2 | | % | | not built |
+| sequencer bench, reset, routing and slack | | | | | not built |
+
+The spread and monitor rows are specified on the extracted layout, which does
+not exist yet, so they stand open in signoff/pending until it does.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|--------|----------|
+| xschem/ | leaf schematics |
+| spice/ | column and wire loads |
+| benches/ | ngspice benches, bench models (LED, row driver, column edge) and figures.tcl |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| tests/ | own tests and their cases |
+| doc/ | design review and design notes |

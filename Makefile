@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/column.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists column test own-tests signoff pending clean
+.PHONY: all netlists column test own-tests signoff pending crossings clean
 
 all: netlists
 
@@ -48,6 +48,21 @@ test: netlists
 
 own-tests: netlists
 	tclsh tests/all.tcl
+
+# ---------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ---------------------------------------------------------------------------
+# Each block's shorter benches at the crossings of process, supply,
+# temperature and passives, three at a time. The table lands in doc/.
+
+CROSSED := copier settling droop vf precharge_loop conveyor_loop monitor
+
+crossings: netlists
+	$(MAKE) -j3 $(CROSSED:%=crossed-%)
+	tclsh crossings/crossings.tcl table doc/crossings.md $(CROSSED)
+
+crossed-%:
+	tclsh crossings/crossings.tcl run $*
 
 clean:
 	rm -rf build spec

@@ -202,6 +202,26 @@ proc figures::copier {records} {
     }
 }
 
+# copier CODE IDAC ILED, one pixel for each code, as the tile prints them;
+# code 8 must be there
+proc figures::tile {records} {
+    set errors {}
+    foreach record [select $records copier 3] {
+        lassign $record code dac led
+        set code [expr {int($code)}]
+        if {[dict exists $errors $code]} {
+            error "two copier records for code $code"
+        }
+        dict set errors $code [error_pct $led $dac]
+    }
+    if {![dict exists $errors 8]} {
+        error "no copier record for code 8"
+    }
+    dict for {code value} $errors {
+        print error_code${code}_pct $value
+    }
+}
+
 # settling I_SHORT I_LONG: code 8 after a 15 us row and after a 150 us row
 proc figures::settling {records} {
     lassign [lindex [select $records settling 2] 0] short long
@@ -258,7 +278,7 @@ proc figures::loop {records} {
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     lassign $argv bench path
-    set benches {column copier settling droop vf monitor loop}
+    set benches {column copier tile settling droop vf monitor loop}
     if {[llength $argv] != 2 || $bench ni $benches} {
         puts stderr "usage: figures.tcl [join $benches |] FILE"
         exit 2

@@ -56,6 +56,11 @@ test copier-order "the same worst in the other order" -body {
     list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
 } -result {1 1}
 
+test tile-codes "one error for each code, with its sign" -body {
+    set found [figures_of tile tile_known.txt]
+    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
+} -result {1 1}
+
 test settling-sign "short row against the long row" -body {
     near [dict get [figures_of settling settling_known.txt] error_code8_pct] -1.0
 } -result 1
@@ -102,6 +107,8 @@ foreach {name bench file} {
     wrong-bench vf wrong_bench.txt
     missing-record droop wrong_bench.txt
     missing-pixels column column_short.txt
+    tile-no-code8 tile tile_no_code8.txt
+    tile-twice tile tile_twice.txt
 } {
     test fails-$name "a bad input exits non-zero and prints no figure" -body {
         set status [catch {exec tclsh $script $bench [file join $cases $file]} output]

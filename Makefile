@@ -6,10 +6,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := pixel current_dac bias precharge level_shifter monitor_conveyor
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := build/layout/pixel.gds build/layout/pixel_tile.gds
 CONFIG   := signoff/column.toml
+TILE     := signoff/pixel_tile.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists column test own-tests signoff pending clean
+.PHONY: all netlists layout column test own-tests signoff pending clean
 
 all: netlists
 
@@ -29,22 +32,41 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; exit 1)
 
 # ---------------------------------------------------------------------------
+# Layout: the pixel and the 2 by 4 tile from their Magic scripts
+# ---------------------------------------------------------------------------
+# Magic reads its commands from stdin once a script fails, so stdin is closed
+# and the GDS itself is checked.
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; exit 1)
+	@test -s $@ || (cat $(@D)/$*.log; echo "no $@"; exit 1)
+
+build/layout/pixel_tile.gds: build/layout/pixel.gds
+
+# ---------------------------------------------------------------------------
 # Main job: the column at the typical corner
 # ---------------------------------------------------------------------------
 
-column: netlists
+column: netlists layout
 	signoff sim $(CONFIG) column --corner tt --samples 0
 
 # ---------------------------------------------------------------------------
-# Tests: own tests, then the whole sign-off, then the open items
+# Tests: own tests, then both sign-offs whole, then the open items
 # ---------------------------------------------------------------------------
 
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
+	signoff run $(TILE) | tee build/signoff_tile.log; \
+	tile_status=$${PIPESTATUS[0]}; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	exit $$status
+	if [ $$status -ne 0 ]; then exit $$status; fi; \
+	exit $$tile_status
 
 own-tests: netlists
 	tclsh tests/all.tcl

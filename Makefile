@@ -12,7 +12,7 @@ CONFIG   := signoff/column.toml
 TILE     := signoff/pixel_tile.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists layout column test own-tests signoff pending clean
+.PHONY: all netlists layout pictures column test own-tests signoff pending clean
 
 all: netlists
 
@@ -46,6 +46,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || (cat $(@D)/$*.log; echo "no $@"; exit 1)
 
 build/layout/pixel_tile.gds: build/layout/pixel.gds
+
+pictures: layout
+	tclsh layout/pictures.tcl
 
 # ---------------------------------------------------------------------------
 # Main job: the column at the typical corner

@@ -1,0 +1,46 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# pictures.tcl    PNG pictures of the built pixel and tile
+# ---------------------------------------------------------------------------
+# Renders build/layout/pixel.gds and pixel_tile.gds with KLayout in batch
+# mode and the kit's layer colours, into build/layout/*.png. Magic's own
+# "plot pnm" draws a blank picture without a display, so KLayout is used.
+
+set root  [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+set colours [file join $env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
+
+# KLayout from Debian where it is missing
+if {[auto_execok klayout] eq ""} {
+    exec apt-get update -q >@ stdout 2>@ stderr
+    exec env DEBIAN_FRONTEND=noninteractive apt-get install -y -q klayout >@ stdout 2>@ stderr
+}
+
+# KLayout reads its instructions from a macro, written beside the pictures
+set macro [file join $build pictures.py]
+set channel [open $macro w]
+puts $channel {import pya
+view = pya.LayoutView()
+view.load_layout(source, True)
+view.load_layer_props(colours)
+view.max_hier()
+view.zoom_fit()
+view.save_image(picture, int(size), int(size))}
+close $channel
+
+foreach {cell size} {pixel 600 pixel_tile 800} {
+    set source [file join $build $cell.gds]
+    if {![file readable $source]} {
+        puts stderr "pictures.tcl: no $source; run make layout first"
+        exit 1
+    }
+    set picture [file join $build $cell.png]
+    file delete $picture
+    exec klayout -b -rd source=$source -rd colours=$colours -rd picture=$picture \
+        -rd size=$size -r $macro >@ stdout 2>@ stderr
+    if {![file exists $picture] || [file size $picture] == 0} {
+        puts stderr "pictures.tcl: KLayout wrote no $picture"
+        exit 1
+    }
+    puts "wrote $picture"
+}

@@ -5,7 +5,10 @@ biolux-column: copier error of one pixel in the drawn tile, among its neighbours
 * The column edge drives column 0 of the tile and a second edge drives
 * column 1. Rows 0 to 3 are programmed in four 15 us slots from 130 us, at
 * codes 63, 8, 63 and 63 on column 0 and code 63 on column 1, and each row's
-* latch is written with a 1 at the end of its slot. The pixel under test is
+* latch is written with a 1 at the end of its slot. The first slot waits
+* 130 us because the bias takes up to about 50 us to settle after the supply
+* ramp at the cold corners. The column lines keep the whole column's
+* estimated wire loads on top of the tile's own extracted lines. The pixel under test is
 * column 0, row 1. Its DAC current is averaged over the 1 us before its gate
 * is sampled, and its LED current over 1 us, 9 us after the last slot, once
 * its neighbours have been programmed and written. Row 2 gives the same

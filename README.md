@@ -47,8 +47,8 @@ holds the estimated wire loads of the column and row lines.
 
 ## 2. Use
 
-The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Tcl and the
-sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
+The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Magic, Tcl
+and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
 signed off.
 
 The column at the typical corner (netlists, then the column bench and its
@@ -56,8 +56,15 @@ figures):
 
     make column
 
+The pixel and the 2 by 4 pixel tile, from their Magic scripts into
+build/layout/, and PNG pictures of both drawn by layout/pictures.tcl:
+
+    make layout
+    make pictures
+
 The tests (the project's own tests, then `signoff run signoff/column.toml`
-whole, then the open items in signoff/pending):
+and `signoff run signoff/pixel_tile.toml` whole, then the open items in
+signoff/pending):
 
     make test
 
@@ -96,7 +103,8 @@ not exist yet, so they stand open in signoff/pending until it does.
 | Folder | Contents |
 |--------|----------|
 | xschem/ | leaf schematics |
-| spice/ | column and wire loads |
+| layout/ | Magic scripts of the pixel and the pixel tile, and their pictures |
+| spice/ | column, pixel tile and wire loads |
 | benches/ | ngspice benches, bench models (LED, row driver, column edge) and figures.tcl |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |

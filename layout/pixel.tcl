@@ -82,7 +82,7 @@ proc tap {diffusion contact x y} {
 # Device cells from the kit's generators
 # ---------------------------------------------------------------------------
 # One cell for each size, centred on its own origin, with the gate contact
-# on top and no guard ring; the pixel draws its own well and taps.
+# on top and no guard ring. The pixel draws its own well and taps.
 
 proc device {name type width length} {
     load $name -silent
@@ -286,7 +286,7 @@ rect metal1 19.58 [expr {$y - 1.7}] 20.82 [expr {$y + 0.2}]
 
 # cross-coupling: q on metal 1 at +1.2, qb on metal 1 at +1.9
 vertical metal1 18.4 [expr {$y - 0.5}] [expr {$y + 1.35}] 0.23
-horizontal metal1 [expr {$y + 1.2}] 12.34 21.26 0.3
+horizontal metal1 [expr {$y + 1.2}] 14.24 21.26 0.3
 rect metal1 20.94 [expr {$y + 0.5}] 21.26 [expr {$y + 1.35}]
 vertical metal1 22.0 [expr {$y - 0.5}] [expr {$y + 2.05}] 0.3
 horizontal metal1 [expr {$y + 1.9}] 7.44 22.15 0.3

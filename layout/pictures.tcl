@@ -3,8 +3,8 @@
 # pictures.tcl    PNG pictures of the built pixel and tile
 # ---------------------------------------------------------------------------
 # Renders build/layout/pixel.gds and pixel_tile.gds with KLayout in batch
-# mode and the kit's layer colours, into build/layout/*.png. Magic's own
-# "plot pnm" draws a blank picture without a display, so KLayout is used.
+# mode and the kit's layer colours, into build/layout/*.png. KLayout is used
+# because Magic's own "plot pnm" drew a blank picture without a display.
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]

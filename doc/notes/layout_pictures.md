@@ -7,8 +7,8 @@ Magic's `plot pnm`, run with `-dnull` on the built pixel, wrote a
 
 ## Cause
 
-Without a display Magic loads no display styles, so no layer has a colour
-to plot.
+Not found. Magic takes each layer's plot colour from its display styles,
+which a run without a display may not load, but this was not pursued.
 
 ## Fix
 

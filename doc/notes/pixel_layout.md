@@ -76,7 +76,7 @@ the run from the last pixel to the column edge, which is not drawn yet.
 
 ## 4. Couplings onto the held gate
 
-The gate node g carries 17.6 fF of wiring, 14.4 fF of it to vdd. Its
+The gate node g carries 17.6 fF of wiring, 14.5 fF of it to vdd. Its
 couplings to switching nets are given in the following table, from the same
 extraction.
 
@@ -89,7 +89,8 @@ extraction.
 | prog_dummy  | 0.20               |
 
 q and qb swing in opposite directions on every PWM write, so that only their
-difference (0.03 fF) moves the held gate, by about 0.6 mV for a 5 V write.
+difference (0.03 fF) moves the held gate, by about 0.6 mV for a 5 V write on
+the 256 fF of the capacitor and the wiring (hand calculation).
 
 ## 5. Sign-off
 

@@ -6,6 +6,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := pixel current_dac bias precharge level_shifter monitor_conveyor
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+EDGE     := current_dac bias precharge level_shifter monitor_conveyor
+SUBCKTS  := $(EDGE:%=build/subckt/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/pixel.gds build/layout/pixel_tile.gds
 CONFIG   := signoff/column.toml
@@ -22,7 +24,7 @@ all: netlists
 # xschem can exit 1 without a netlist where HOME has no .xschem folder, and
 # can exit 0 after a failed run, so the netlist itself is checked.
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCKTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -30,6 +32,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $*.spice $< >$(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; exit 1)
 	@grep -q '^\*\*\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; exit 1)
+
+# The tile's bench reads the column edge as plain subcircuits, since the edge
+# is its fixture and not a cell of the tile.
+
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< >$@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends$$' $@ || (echo "no subcircuit $* in $@"; exit 1)
 
 # ---------------------------------------------------------------------------
 # Layout: the pixel and the 2 by 4 tile from their Magic scripts

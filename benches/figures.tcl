@@ -3,7 +3,8 @@
 # figures.tcl    bench figures from raw ngspice measures
 # ---------------------------------------------------------------------------
 # Usage: tclsh benches/figures.tcl BENCH FILE
-# FILE holds the lines that a bench deck echoes ("key value ..."). Each figure
+# FILE holds the lines that a bench deck echoes ("key value ..."), or for the
+# start-up bench the waveforms that it writes with wrdata. Each figure
 # is printed as "name = number". Any missing, garbled or non-finite input is
 # an error, so that a bench that measured nothing can never print a figure.
 
@@ -252,18 +253,133 @@ proc figures::loop {records} {
     print phase_margin_deg [tcl::mathfunc::min {*}$margins]
 }
 
+# startup: waveforms from wrdata with a header, columns time, then vdd_fast,
+# idac_fast, vdd_slow and idac_slow (the DAC's sink current, positive)
+proc figures::read_waves {path} {
+    if {![file readable $path]} {
+        error "no waveforms: $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "unparsed line in $path: '$line'"
+        }
+        foreach name $names word $words {
+            dict lappend columns $name [number $word]
+        }
+    }
+    foreach name {time vdd_fast idac_fast vdd_slow idac_slow} {
+        if {![dict exists $columns $name]} {
+            error "no column '$name' in $path"
+        }
+    }
+    set times [dict get $columns time]
+    if {[llength $times] < 3} {
+        error "too few samples in $path"
+    }
+    set previous -Inf
+    foreach time $times {
+        if {$time < $previous} {
+            error "time runs backwards at $time in $path"
+        }
+        set previous $time
+    }
+    return $columns
+}
+
+# End of the ramp: the first sample at the supply's final value.
+proc figures::ramp_end {times supply} {
+    set final [lindex $supply end]
+    if {$final <= 0} {
+        error "the supply does not rise"
+    }
+    if {[lindex $supply 0] > 0.01 * $final} {
+        error "the supply does not start from 0 V"
+    }
+    foreach time $times value $supply {
+        if {$value >= $final * (1 - 1e-4)} {
+            return $time
+        }
+    }
+}
+
+# Time from the ramp's end until the current stays within band (relative) of
+# its value at the end of the run; the crossing is interpolated. The last
+# fifth of the run must already lie within a tenth of the band.
+proc figures::settle_time {times current start band} {
+    set final [lindex $current end]
+    if {$final <= 0} {
+        error "the settled DAC current is not positive"
+    }
+    set tail [expr {[lindex $times end] - 0.2 * ([lindex $times end] - [lindex $times 0])}]
+    foreach time $times value $current {
+        if {$time >= $tail && abs($value - $final) > 0.1 * $band * $final} {
+            error "the DAC current has not settled by the end of the run"
+        }
+    }
+
+    set limit [expr {$band * $final}]
+    for {set index [expr {[llength $times] - 1}]} {$index >= 0} {incr index -1} {
+        set value [lindex $current $index]
+        if {abs($value - $final) > $limit} {
+            break
+        }
+    }
+    if {$index < 0} {
+        return 0.0
+    }
+    set inside [lindex $current [expr {$index + 1}]]
+    set edge [expr {$value > $final ? $final + $limit : $final - $limit}]
+    set before [lindex $times $index]
+    set after [lindex $times [expr {$index + 1}]]
+    set crossing [expr {$before + ($after - $before) * ($value - $edge) / ($value - $inside)}]
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+# settle and peak for each ramp; the worse settling time is the figure
+proc figures::startup {columns} {
+    set times [dict get $columns time]
+    set settles {}
+    set peaks {}
+    foreach ramp {fast slow} {
+        set current [dict get $columns idac_$ramp]
+        set start [ramp_end $times [dict get $columns vdd_$ramp]]
+        lappend settles [settle_time $times $current $start 0.005]
+        lappend peaks [tcl::mathfunc::max {*}$current]
+    }
+    foreach ramp {fast slow} settle $settles peak $peaks {
+        print settle_${ramp}_us [expr {$settle * 1e6}]
+        print peak_${ramp}_ua [expr {$peak * 1e6}]
+    }
+    print settle_us [expr {[tcl::mathfunc::max {*}$settles] * 1e6}]
+    print peak_ua [expr {[tcl::mathfunc::max {*}$peaks] * 1e6}]
+}
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     lassign $argv bench path
-    set benches {column copier settling droop vf monitor loop}
+    set benches {column copier settling droop vf monitor loop startup}
     if {[llength $argv] != 2 || $bench ni $benches} {
         puts stderr "usage: figures.tcl [join $benches |] FILE"
         exit 2
     }
-    if {[catch {figures::$bench [figures::read_measured $path $bench]} message]} {
+    if {$bench eq "startup"} {
+        set script {figures::startup [figures::read_waves $path]}
+    } else {
+        set script {figures::$bench [figures::read_measured $path $bench]}
+    }
+    if {[catch $script message]} {
         puts stderr "figures.tcl $bench: $message"
         exit 1
     }

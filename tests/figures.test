@@ -90,6 +90,17 @@ test loop-wrapped "whole turns of phase are taken out" -body {
     near [dict get [figures_of loop loop_wrapped.txt] phase_margin_deg] 55.0
 } -result 1
 
+test startup-settle "from the ramp's end to the band's edge, above and below" -body {
+    set found [figures_of startup startup_known.data]
+    list [near [dict get $found settle_fast_us] 39.9] [near [dict get $found settle_slow_us] 60.9] \
+        [near [dict get $found settle_us] 60.9] [near [dict get $found peak_ua] 3.0]
+} -result {1 1 1 1}
+
+test startup-order "the worse ramp in either position" -body {
+    set found [figures_of startup startup_reordered.data]
+    list [near [dict get $found settle_us] 79.9] [near [dict get $found peak_ua] 3.0]
+} -result {1 1}
+
 # ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
@@ -102,6 +113,13 @@ foreach {name bench file} {
     wrong-bench vf wrong_bench.txt
     missing-record droop wrong_bench.txt
     missing-pixels column column_short.txt
+    startup-missing-file startup no_such_file.data
+    startup-garbled startup startup_garbled.data
+    startup-missing-column startup startup_no_column.data
+    startup-backwards startup startup_backwards.data
+    startup-unsettled startup startup_drifting.data
+    startup-negative startup startup_negative.data
+    startup-warm startup startup_warm.data
 } {
     test fails-$name "a bad input exits non-zero and prints no figure" -body {
         set status [catch {exec tclsh $script $bench [file join $cases $file]} output]

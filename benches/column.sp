@@ -6,7 +6,7 @@ biolux-column: sixteen pixels at code 32, then three bit-planes
 * each latch at the end of its slot. Three bit-planes then rewrite the latches
 * with odd rows, even rows and the upper half on. The supplies ramp up in
 * 1 us from a cold start (no operating point) and the first slot starts at
-* 30 us, once the bias has settled at the cold corners. Raw measures go to
+* 110 us, after the power-up time. Raw measures go to
 * measured.txt, and figures.tcl turns them into the bench's figures.
 
 .include ../spice/column.spice
@@ -14,7 +14,7 @@ biolux-column: sixteen pixels at code 32, then three bit-planes
 .include models/row_driver.spice
 
 .param vlogic=1.8
-.param tstart=30u tslot=15u tplane_a=280u tplane_b=295u tplane_c=310u twrite=0.6u
+.param tstart=110u tslot=15u tplane_a=360u tplane_b=375u tplane_c=390u twrite=0.6u
 
 * ---------------------------------------------------------------------------
 * Supplies and bias reference
@@ -144,7 +144,7 @@ xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver
 * Run and measures
 * ---------------------------------------------------------------------------
 
-.tran 10n 325u uic
+.tran 10n 405u uic
 
 .control
 save i(vsupply) i(vsupply_logic) v(pwm) v(vddl) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) i(vled8) i(vled9) i(vled10) i(vled11) i(vled12) i(vled13) i(vled14) i(vled15)
@@ -152,18 +152,18 @@ run
 echo "bench column" > measured.txt
 
 * all on, after the last slot
-meas tran vlogic_level find v(vddl) at=270u
+meas tran vlogic_level find v(vddl) at=350u
 echo "vlogic $&vlogic_level" >> measured.txt
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let tw = 30u + $r*15u + 14.25u
+  let tw = 110u + $r*15u + 14.25u
   meas tran written find v(pwm) at=$&tw
-  meas tran iled avg i(vled$r) from=274u to=275u
+  meas tran iled avg i(vled$r) from=354u to=355u
   echo "state 0 $r $&written $&iled" >> measured.txt
 end
 
 * bit-planes, each read 12 us after its first write
 foreach plane 1 2 3
-  let tp = 265u + $plane*15u
+  let tp = 345u + $plane*15u
   let tc = tp + 12u
   let tfrom = tc - 0.5u
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -175,11 +175,11 @@ foreach plane 1 2 3
 end
 
 * supply currents between the last slot and the first plane
-meas tran ivdd avg i(vsupply) from=271u to=279u
-meas tran ivddl avg i(vsupply_logic) from=271u to=279u
+meas tran ivdd avg i(vsupply) from=351u to=359u
+meas tran ivddl avg i(vsupply_logic) from=351u to=359u
 echo "supply $&ivdd $&ivddl" >> measured.txt
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran iavg avg i(vled$r) from=271u to=279u
+  meas tran iavg avg i(vled$r) from=351u to=359u
   echo "ledavg $r $&iavg" >> measured.txt
 end
 .endc

@@ -2,8 +2,8 @@ biolux-column: copier error at codes 8 and 63
 * ---------------------------------------------------------------------------
 * copier.sp    one pixel's LED current against the DAC current
 * ---------------------------------------------------------------------------
-* The pixel is programmed at code 8 in the slot at 30 us and at code 63 in the
-* slot at 60 us. The DAC current is averaged over the 1 us before the gate
+* The pixel is programmed at code 8 in the slot at 110 us and at code 63 in the
+* slot at 140 us. The DAC current is averaged over the 1 us before the gate
 * is sampled. Every current is a 1 us average, since a 0 V ammeter between
 * capacitors rings from step to step under trapezoidal integration.
 * After each slot the LED's forward voltage is stepped from 3.0 V to 2.5 V and
@@ -20,13 +20,13 @@ biolux-column: copier error at codes 8 and 63
 * 1.8 V inputs through 1 kOhm
 * ---------------------------------------------------------------------------
 
-* code 8, then code 63 from 60 us
-vcode0 ncode0 0 pwl(0 0 60u 0 60.001u {vlogic})
-vcode1 ncode1 0 pwl(0 0 60u 0 60.001u {vlogic})
-vcode2 ncode2 0 pwl(0 0 60u 0 60.001u {vlogic})
+* code 8, then code 63 from 140 us
+vcode0 ncode0 0 pwl(0 0 140u 0 140.001u {vlogic})
+vcode1 ncode1 0 pwl(0 0 140u 0 140.001u {vlogic})
+vcode2 ncode2 0 pwl(0 0 140u 0 140.001u {vlogic})
 vcode3 ncode3 0 {vlogic}
-vcode4 ncode4 0 pwl(0 0 60u 0 60.001u {vlogic})
-vcode5 ncode5 0 pwl(0 0 60u 0 60.001u {vlogic})
+vcode4 ncode4 0 pwl(0 0 140u 0 140.001u {vlogic})
+vcode5 ncode5 0 pwl(0 0 140u 0 140.001u {vlogic})
 rcode0 ncode0 code0 1k
 rcode1 ncode1 code1 1k
 rcode2 ncode2 code2 1k
@@ -35,9 +35,9 @@ rcode4 ncode4 code4 1k
 rcode5 ncode5 code5 1k
 
 * pre low from 3 us to 14 us of each slot, pwm 1 at each slot's end
-vpre npre 0 pulse({vlogic} 0 33u 1n 1n 11u 30u 2)
+vpre npre 0 pulse({vlogic} 0 113u 1n 1n 11u 30u 2)
 rpre npre pre 1k
-vpwm npwm 0 pulse(0 {vlogic} 43.7u 1n 1n 1u 30u 2)
+vpwm npwm 0 pulse(0 {vlogic} 123.7u 1n 1n 1u 30u 2)
 rpwm npwm pwm 1k
 vtest_in ntest 0 0
 rtest ntest test 1k
@@ -49,15 +49,15 @@ vvtest vtest 0 3.0
 
 xpixel vdd 0 col vcas data data_b monl led prog_gate_b prog_dummy prog_col_b write mon_sel_b pixel
 xrow 0 prog_gate_b prog_dummy prog_col_b write mon_sel_b row_lines
-xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=30u t1=60u
-vled led nled pwl(0 0.5 50u 0.5 50.01u 0 55u 0 55.01u 1.0 60u 1.0 60.01u 0.5 80u 0.5 80.01u 0 85u 0 85.01u 1.0)
+xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=110u t1=140u
+vled led nled pwl(0 0.5 130u 0.5 130.01u 0 135u 0 135.01u 1.0 140u 1.0 140.01u 0.5 160u 0.5 160.01u 0 165u 0 165.01u 1.0)
 xled nled 0 led vf=2.5
 
 * ---------------------------------------------------------------------------
 * Run and measures
 * ---------------------------------------------------------------------------
 
-.tran 10n 90u uic
+.tran 10n 170u uic
 
 .control
 save i(vdac) i(vled) v(vdd) v(xpixel.sd)
@@ -66,13 +66,13 @@ let vsd = v(vdd) - v(xpixel.sd)
 let isink = -i(vdac)
 echo "bench copier" > measured.txt
 foreach slot 0 1
-  let tsample = 30u + $slot*30u + 13.4u
+  let tsample = 110u + $slot*30u + 13.4u
   let tfrom = tsample - 1u
   meas tran idac avg isink from=$&tfrom to=$&tsample
   meas tran vsd_program find vsd at=$&tsample
   let code = 8 + 55*$slot
   foreach step 0 1 2
-    let tled = 30u + $slot*30u + 19.5u + $step*5u
+    let tled = 110u + $slot*30u + 19.5u + $step*5u
     let vf = 3.0 - 0.5*$step + 1.5*($step gt 1)
     let tfrom = tled - 1u
     meas tran iled avg i(vled) from=$&tfrom to=$&tled

@@ -4,8 +4,8 @@ biolux-column: droop over a 16.7 ms frame at code 32
 * ---------------------------------------------------------------------------
 * Pixel a is programmed at code 32 and drives its LED for the whole frame.
 * Pixel b is programmed next and written dark, but for enable windows at
-* 0.13 ms and 16.83 ms, so its drain sits near vdd while it holds. The
-* first slot starts at 30 us. The time step may grow to 2 us after the
+* 0.21 ms and 16.91 ms, so its drain sits near vdd while it holds. The
+* first slot starts at 110 us. The time step may grow to 2 us after the
 * rows, and each current is a 10 us average.
 
 .include ../spice/column.spice
@@ -27,11 +27,11 @@ rcode2 ncode0 code2 1k
 rcode3 ncode0 code3 1k
 rcode4 ncode0 code4 1k
 rcode5 ncode5 code5 1k
-vpre npre 0 pulse({vlogic} 0 33u 1n 1n 11u 15u 2)
+vpre npre 0 pulse({vlogic} 0 113u 1n 1n 11u 15u 2)
 rpre npre pre 1k
 
-* pwm: a lit at 44 us, b dark at 59 us, b lit at 0.13 ms, dark at 0.16 ms, lit at 16.83 ms
-vpwm npwm 0 pwl(0 0 43.7u 0 43.701u {vlogic} 44.7u {vlogic} 44.701u 0 129.8u 0 129.801u {vlogic} 130.6u {vlogic} 130.601u 0 16829.8u 0 16829.81u {vlogic})
+* pwm: a lit at 124 us, b dark at 139 us, b lit at 0.21 ms, dark at 0.24 ms, lit at 16.91 ms
+vpwm npwm 0 pwl(0 0 123.7u 0 123.701u {vlogic} 124.7u {vlogic} 124.701u 0 209.8u 0 209.801u {vlogic} 210.6u {vlogic} 210.601u 0 16909.8u 0 16909.81u {vlogic})
 rpwm npwm pwm 1k
 vtest_in ntest 0 0
 rtest ntest test 1k
@@ -43,13 +43,13 @@ vvtest vtest 0 3.0
 
 xpixel_a vdd 0 col vcas data data_b monl led_a gate_b_a dummy_a col_b_a write_a sel_b_a pixel
 xrow_a 0 gate_b_a dummy_a col_b_a write_a sel_b_a row_lines
-xdriver_a gate_b_a dummy_a col_b_a write_a sel_b_a row_driver t0=30u
+xdriver_a gate_b_a dummy_a col_b_a write_a sel_b_a row_driver t0=110u
 vled_a led_a nled_a 0
 xled_a nled_a 0 led vf=3.0
 
 xpixel_b vdd 0 col vcas data data_b monl led_b gate_b_b dummy_b col_b_b write_b sel_b_b pixel
 xrow_b 0 gate_b_b dummy_b col_b_b write_b sel_b_b row_lines
-xdriver_b gate_b_b dummy_b col_b_b write_b sel_b_b row_driver t0=45u tw1=130u tw2=160u tw3=16.83m
+xdriver_b gate_b_b dummy_b col_b_b write_b sel_b_b row_driver t0=125u tw1=210u tw2=240u tw3=16.91m
 vled_b led_b nled_b 0
 xled_b nled_b 0 led vf=3.0
 
@@ -57,16 +57,16 @@ xled_b nled_b 0 led vf=3.0
 * Run and measures
 * ---------------------------------------------------------------------------
 
-.tran 1u 16.86m 0 2u uic
+.tran 1u 16.94m 0 2u uic
 
 .control
 save i(vled_a) i(vled_b)
 run
 echo "bench droop" > measured.txt
-meas tran a_start avg i(vled_a) from=50u to=60u
-meas tran a_end avg i(vled_a) from=16.74m to=16.75m
+meas tran a_start avg i(vled_a) from=130u to=140u
+meas tran a_end avg i(vled_a) from=16.82m to=16.83m
 echo "droop 1 $&a_start $&a_end" >> measured.txt
-meas tran b_start avg i(vled_b) from=140u to=150u
-meas tran b_end avg i(vled_b) from=16.84m to=16.85m
+meas tran b_start avg i(vled_b) from=220u to=230u
+meas tran b_end avg i(vled_b) from=16.92m to=16.93m
 echo "droop 2 $&b_start $&b_end" >> measured.txt
 .endc

@@ -2,7 +2,7 @@ biolux-column: monitor reading against the selected pixel
 * ---------------------------------------------------------------------------
 * monitor.sp    test-mode monitor current, nine points
 * ---------------------------------------------------------------------------
-* The supplies ramp up from a cold start, and from 30 us rows 1 to 15 are
+* The supplies ramp up from a cold start, and from 110 us rows 1 to 15 are
 * programmed at code 63 with their latches set and no LED bonded. Row 0 is
 * then programmed once every 60 us and selected from 16 us to 59 us of each
 * period, at the codes and vtest values of the points below. test rises with
@@ -15,7 +15,7 @@ biolux-column: monitor reading against the selected pixel
 .include models/row_driver.spice
 
 .param vlogic=1.8
-.param tpoints=255u tperiod=60u
+.param tpoints=335u tperiod=60u
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and tester
@@ -33,12 +33,12 @@ vpixel0 vdd vdd_pixel0 0
 * ---------------------------------------------------------------------------
 * points (code, vtest): 8 3.0, 16 3.0, 32 3.0, 48 3.0, 63 3.0, 8 2.5, 63 2.5, 8 3.5, 63 3.5
 
-vcode0 ncode0 0 pwl(0 {vlogic} 255u {vlogic} 255.001u 0 495u 0 495.001u {vlogic} 555u {vlogic} 555.001u 0 615u 0 615.001u {vlogic} 675u {vlogic} 675.001u 0 735u 0 735.001u {vlogic})
-vcode1 ncode1 0 pwl(0 {vlogic} 255u {vlogic} 255.001u 0 495u 0 495.001u {vlogic} 555u {vlogic} 555.001u 0 615u 0 615.001u {vlogic} 675u {vlogic} 675.001u 0 735u 0 735.001u {vlogic})
-vcode2 ncode2 0 pwl(0 {vlogic} 255u {vlogic} 255.001u 0 495u 0 495.001u {vlogic} 555u {vlogic} 555.001u 0 615u 0 615.001u {vlogic} 675u {vlogic} 675.001u 0 735u 0 735.001u {vlogic})
-vcode3 ncode3 0 pwl(0 {vlogic} 315u {vlogic} 315.001u 0 495u 0 495.001u {vlogic})
-vcode4 ncode4 0 pwl(0 {vlogic} 255u {vlogic} 255.001u 0 315u 0 315.001u {vlogic} 375u {vlogic} 375.001u 0 435u 0 435.001u {vlogic} 555u {vlogic} 555.001u 0 615u 0 615.001u {vlogic} 675u {vlogic} 675.001u 0 735u 0 735.001u {vlogic})
-vcode5 ncode5 0 pwl(0 {vlogic} 255u {vlogic} 255.001u 0 375u 0 375.001u {vlogic} 555u {vlogic} 555.001u 0 615u 0 615.001u {vlogic} 675u {vlogic} 675.001u 0 735u 0 735.001u {vlogic})
+vcode0 ncode0 0 pwl(0 {vlogic} 335u {vlogic} 335.001u 0 575u 0 575.001u {vlogic} 635u {vlogic} 635.001u 0 695u 0 695.001u {vlogic} 755u {vlogic} 755.001u 0 815u 0 815.001u {vlogic})
+vcode1 ncode1 0 pwl(0 {vlogic} 335u {vlogic} 335.001u 0 575u 0 575.001u {vlogic} 635u {vlogic} 635.001u 0 695u 0 695.001u {vlogic} 755u {vlogic} 755.001u 0 815u 0 815.001u {vlogic})
+vcode2 ncode2 0 pwl(0 {vlogic} 335u {vlogic} 335.001u 0 575u 0 575.001u {vlogic} 635u {vlogic} 635.001u 0 695u 0 695.001u {vlogic} 755u {vlogic} 755.001u 0 815u 0 815.001u {vlogic})
+vcode3 ncode3 0 pwl(0 {vlogic} 395u {vlogic} 395.001u 0 575u 0 575.001u {vlogic})
+vcode4 ncode4 0 pwl(0 {vlogic} 335u {vlogic} 335.001u 0 395u 0 395.001u {vlogic} 455u {vlogic} 455.001u 0 515u 0 515.001u {vlogic} 635u {vlogic} 635.001u 0 695u 0 695.001u {vlogic} 755u {vlogic} 755.001u 0 815u 0 815.001u {vlogic})
+vcode5 ncode5 0 pwl(0 {vlogic} 335u {vlogic} 335.001u 0 455u 0 455.001u {vlogic} 635u {vlogic} 635.001u 0 695u 0 695.001u {vlogic} 755u {vlogic} 755.001u 0 815u 0 815.001u {vlogic})
 rcode0 ncode0 code0 1k
 rcode1 ncode1 code1 1k
 rcode2 ncode2 code2 1k
@@ -47,19 +47,19 @@ rcode4 ncode4 code4 1k
 rcode5 ncode5 code5 1k
 
 * pre low from 3 us to 14 us of every slot
-vpre_rows npre0 0 pulse({vlogic} 0 33u 1n 1n 11u 15u 15)
+vpre_rows npre0 0 pulse({vlogic} 0 113u 1n 1n 11u 15u 15)
 vpre_points npre npre0 pulse(0 {-vlogic} {tpoints+3u} 1n 1n 11u {tperiod} 9)
 rpre npre pre 1k
 
 * pwm 1 at the end of every slot
-vpwm_rows npwm0 0 pulse(0 {vlogic} 43.7u 1n 1n 1u 15u 15)
+vpwm_rows npwm0 0 pulse(0 {vlogic} 123.7u 1n 1n 1u 15u 15)
 vpwm_points npwm npwm0 pulse(0 {vlogic} {tpoints+13.7u} 1n 1n 1u {tperiod} 9)
 rpwm npwm pwm 1k
 
 * test mode from the first selection
 vtest_in ntest 0 pwl(0 0 {tpoints+16u} 0 {tpoints+16u+1n} {vlogic})
 rtest ntest test 1k
-vvtest vtest 0 pwl(0 3.0 555u 3.0 555.001u 2.5 675u 2.5 675.001u 3.5)
+vvtest vtest 0 pwl(0 3.0 635u 3.0 635.001u 2.5 755u 2.5 755.001u 3.5)
 
 * ---------------------------------------------------------------------------
 * Column edge, column lines and pixels
@@ -138,34 +138,34 @@ rcol0 ncol0 prog_col_b0 1k
 rwrite0 nwrite0 write0 1k
 rsel0 nsel0 mon_sel_b0 1k
 
-xdriver1 prog_gate_b1 prog_dummy1 prog_col_b1 write1 mon_sel_b1 row_driver t0={30u+0*15u}
-xdriver2 prog_gate_b2 prog_dummy2 prog_col_b2 write2 mon_sel_b2 row_driver t0={30u+1*15u}
-xdriver3 prog_gate_b3 prog_dummy3 prog_col_b3 write3 mon_sel_b3 row_driver t0={30u+2*15u}
-xdriver4 prog_gate_b4 prog_dummy4 prog_col_b4 write4 mon_sel_b4 row_driver t0={30u+3*15u}
-xdriver5 prog_gate_b5 prog_dummy5 prog_col_b5 write5 mon_sel_b5 row_driver t0={30u+4*15u}
-xdriver6 prog_gate_b6 prog_dummy6 prog_col_b6 write6 mon_sel_b6 row_driver t0={30u+5*15u}
-xdriver7 prog_gate_b7 prog_dummy7 prog_col_b7 write7 mon_sel_b7 row_driver t0={30u+6*15u}
-xdriver8 prog_gate_b8 prog_dummy8 prog_col_b8 write8 mon_sel_b8 row_driver t0={30u+7*15u}
-xdriver9 prog_gate_b9 prog_dummy9 prog_col_b9 write9 mon_sel_b9 row_driver t0={30u+8*15u}
-xdriver10 prog_gate_b10 prog_dummy10 prog_col_b10 write10 mon_sel_b10 row_driver t0={30u+9*15u}
-xdriver11 prog_gate_b11 prog_dummy11 prog_col_b11 write11 mon_sel_b11 row_driver t0={30u+10*15u}
-xdriver12 prog_gate_b12 prog_dummy12 prog_col_b12 write12 mon_sel_b12 row_driver t0={30u+11*15u}
-xdriver13 prog_gate_b13 prog_dummy13 prog_col_b13 write13 mon_sel_b13 row_driver t0={30u+12*15u}
-xdriver14 prog_gate_b14 prog_dummy14 prog_col_b14 write14 mon_sel_b14 row_driver t0={30u+13*15u}
-xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver t0={30u+14*15u}
+xdriver1 prog_gate_b1 prog_dummy1 prog_col_b1 write1 mon_sel_b1 row_driver t0={110u+0*15u}
+xdriver2 prog_gate_b2 prog_dummy2 prog_col_b2 write2 mon_sel_b2 row_driver t0={110u+1*15u}
+xdriver3 prog_gate_b3 prog_dummy3 prog_col_b3 write3 mon_sel_b3 row_driver t0={110u+2*15u}
+xdriver4 prog_gate_b4 prog_dummy4 prog_col_b4 write4 mon_sel_b4 row_driver t0={110u+3*15u}
+xdriver5 prog_gate_b5 prog_dummy5 prog_col_b5 write5 mon_sel_b5 row_driver t0={110u+4*15u}
+xdriver6 prog_gate_b6 prog_dummy6 prog_col_b6 write6 mon_sel_b6 row_driver t0={110u+5*15u}
+xdriver7 prog_gate_b7 prog_dummy7 prog_col_b7 write7 mon_sel_b7 row_driver t0={110u+6*15u}
+xdriver8 prog_gate_b8 prog_dummy8 prog_col_b8 write8 mon_sel_b8 row_driver t0={110u+7*15u}
+xdriver9 prog_gate_b9 prog_dummy9 prog_col_b9 write9 mon_sel_b9 row_driver t0={110u+8*15u}
+xdriver10 prog_gate_b10 prog_dummy10 prog_col_b10 write10 mon_sel_b10 row_driver t0={110u+9*15u}
+xdriver11 prog_gate_b11 prog_dummy11 prog_col_b11 write11 mon_sel_b11 row_driver t0={110u+10*15u}
+xdriver12 prog_gate_b12 prog_dummy12 prog_col_b12 write12 mon_sel_b12 row_driver t0={110u+11*15u}
+xdriver13 prog_gate_b13 prog_dummy13 prog_col_b13 write13 mon_sel_b13 row_driver t0={110u+12*15u}
+xdriver14 prog_gate_b14 prog_dummy14 prog_col_b14 write14 mon_sel_b14 row_driver t0={110u+13*15u}
+xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver t0={110u+14*15u}
 
 * ---------------------------------------------------------------------------
 * Run and measures
 * ---------------------------------------------------------------------------
 
-.tran 10n 795u uic
+.tran 10n 875u uic
 
 .control
 save i(vmon) i(vpixel0) v(vtest)
 run
 echo "bench monitor" > measured.txt
 foreach point 0 1 2 3 4 5 6 7 8
-  let tread = 255u + $point*60u + 58.5u
+  let tread = 335u + $point*60u + 58.5u
   let tfrom = tread - 1u
   meas tran imon avg i(vmon) from=$&tfrom to=$&tread
   meas tran ipixel avg i(vpixel0) from=$&tfrom to=$&tread

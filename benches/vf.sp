@@ -3,7 +3,7 @@ biolux-column: LED current against forward voltage
 * vf.sp    code 32 LED current at vf 2.5 V and 3.5 V
 * ---------------------------------------------------------------------------
 * The pixel is programmed once at code 32. A source in series with a 2.5 V LED
-* then raises the forward voltage to 3.5 V at 55 us.
+* then raises the forward voltage to 3.5 V at 135 us.
 
 .include ../spice/column.spice
 .include models/led.spice
@@ -24,9 +24,9 @@ rcode2 ncode0 code2 1k
 rcode3 ncode0 code3 1k
 rcode4 ncode0 code4 1k
 rcode5 ncode5 code5 1k
-vpre npre 0 pulse({vlogic} 0 33u 1n 1n 11u 30u 1)
+vpre npre 0 pulse({vlogic} 0 113u 1n 1n 11u 30u 1)
 rpre npre pre 1k
-vpwm npwm 0 pulse(0 {vlogic} 43.7u 1n 1n 1u 30u 1)
+vpwm npwm 0 pulse(0 {vlogic} 123.7u 1n 1n 1u 30u 1)
 rpwm npwm pwm 1k
 vtest_in ntest 0 0
 rtest ntest test 1k
@@ -38,21 +38,21 @@ vvtest vtest 0 3.0
 
 xpixel vdd 0 col vcas data data_b monl led prog_gate_b prog_dummy prog_col_b write mon_sel_b pixel
 xrow 0 prog_gate_b prog_dummy prog_col_b write mon_sel_b row_lines
-xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=30u
-vled led nled pwl(0 0 55u 0 55.01u 1.0)
+xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=110u
+vled led nled pwl(0 0 135u 0 135.01u 1.0)
 xled nled 0 led vf=2.5
 
 * ---------------------------------------------------------------------------
 * Run and measures
 * ---------------------------------------------------------------------------
 
-.tran 10n 65u uic
+.tran 10n 145u uic
 
 .control
 save i(vled)
 run
 echo "bench vf" > measured.txt
-meas tran ilow avg i(vled) from=53u to=54u
-meas tran ihigh avg i(vled) from=63u to=64u
+meas tran ilow avg i(vled) from=133u to=134u
+meas tran ihigh avg i(vled) from=143u to=144u
 echo "vf $&ilow $&ihigh" >> measured.txt
 .endc

@@ -5,8 +5,8 @@
 * column lines' wire loads and the 1 pF column load. The deck supplies the
 * 1.8 V inputs code0 to code5, pre, pwm and test, and vtest. The supplies
 * ramp up in 1 us from a cold start, since no operating point is solved, and
-* the benches start their first slot at 30 us, after the bias has settled
-* at the cold corners.
+* the benches start their first slot at 110 us, after the power-up time of
+* 100 us.
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vsupply_logic vddl 0 pwl(0 0 1u {vlogic})

@@ -20,8 +20,9 @@ which the held-gate droop needs (the plan review's finding R4).
 ## Fix
 
 - Every transient bench starts cold. The supplies ramp from 0 V in 1 us, with
-  `uic` and no operating point, and the first row slot starts at 5 us. Every
-  latch is written before it is read.
+  `uic` and no operating point, and the first row slot starts at 110 us, once
+  the bias has settled (note "Bias settling after power-up"). Every latch is
+  written before it is read.
 - The loop-gain benches (AC) need an operating point, so they set
   `.option gmin=1e-12` in the deck. The loop gain is set by conductances of
   microsiemens, which 1e-12 S does not move, and no leakage is measured there.

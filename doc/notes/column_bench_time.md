@@ -1,15 +1,28 @@
 # Column bench run time
 
-The column bench (sixteen pixels, the column edge, 325 us of transient with
-sixteen row slots and three bit-planes) was timed with
+The column bench (sixteen pixels, the column edge, sixteen row slots and
+three bit-planes) was first timed with a 300 us transient, with
 `signoff sim signoff/column.toml column --corner tt`, which runs the typical
 corner and the spread row's ten mismatch samples side by side on 8 cores.
 The eleven runs took 3 min 46 s of wall time and 20 min 54 s of CPU time, so
-one run takes about 1.9 min on one core (with the 300 us transient of that
-first version). This is inside the plan's budget of 3 minutes a 16-pixel run.
+one run took about 1.9 min on one core. This is inside the plan's budget of
+3 minutes a 16-pixel run.
 
-The monitor bench (sixteen pixels, 795 us) is the longest run and took
-3 min 19 s at tt, 70 C, 19 s over the 3-minute budget. Its nine points each
-need a 15 us slot and 43 us of selection, because monl takes up to 25 us to
-charge from its parked 0 V at code 8. The droop bench holds a 16.7 ms frame in about 9 s,
-since its step may grow to 2 us after the rows.
+Since the first row slot moved from 30 us to 110 us (note "Bias settling
+after power-up"), the column bench runs 405 us and the monitor bench 875 us.
+The runs below were made with `-j 1` while other simulations shared the 8
+cores, so they overstate the time of a run on an idle core.
+
+| Bench   | Command                                                              | Transient | Wall time    |
+|---------|----------------------------------------------------------------------|-----------|--------------|
+| column  | `signoff sim signoff/column.toml column --corner tt --samples 0 -j 1` | 405 us    | 2 min 43 s   |
+| monitor | `signoff sim signoff/column.toml monitor --corner tt -j 1`           | 875 us    | 4 min 10 s   |
+| monitor | `signoff sim signoff/column.toml monitor --corner sf -j 1`           | 875 us    | 4 min 22 s   |
+
+The column bench stays inside the budget. The monitor bench is the longest
+run and was already 19 s over it at 795 us (3 min 19 s at tt, 70 C). It is
+now over by more than a minute on a shared machine, which has not been timed
+on an idle one. Its nine points each need a 15 us slot and 43 us of
+selection, because monl takes up to 25 us to charge from its parked 0 V at
+code 8. The droop bench holds a 16.7 ms frame in 13 to 15 s under the same
+conditions (tt and ff), since its step may grow to 2 us after the rows.

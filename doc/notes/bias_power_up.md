@@ -26,14 +26,16 @@ and nbias then falls back to its operating point.
 
 ## Fix
 
-The datasheet states a power-up time of 100 us from the end of the supply
-ramp, the bound of the start-up row. Every transient bench now starts its
-first row slot at 110 us, 109 us after its 1 us ramp, which is more than
-twice the worst settling time found. The bias itself is unchanged. A faster
-start needs extra current into nbias, from a device that must switch off
-before nbias reaches its operating point at every corner, and any leakage it
-keeps adds directly to iref and so to the DAC's gain. Simulation time is the
-only cost of the later slot.
+The power-up time is 100 us from the end of the supply ramp, the bound of
+the start-up row, and the datasheet must state it when it is written. Every
+transient bench now starts its first row slot at 110 us, 109 us after its
+1 us ramp, which is more than twice the worst settling time found.
+
+The bias itself is unchanged. A faster start needs extra current into nbias,
+from a device that must switch off before nbias reaches its operating point
+at every corner, and any leakage it keeps adds directly to iref and so to the
+DAC's gain. The later slot costs only simulation time (note "Column bench run
+time").
 
 ## Start-up figures
 

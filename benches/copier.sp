@@ -8,6 +8,7 @@ biolux-column: copier error at codes 8 and 63
 * capacitors rings from step to step under trapezoidal integration.
 * After each slot the LED's forward voltage is stepped from 3.0 V to 2.5 V and
 * 3.5 V by a source in series with a 2.5 V LED, and the current is read at each.
+* row_edge is the row strobes' edge time, 1 ns unless a run sets it.
 
 .include ../spice/column.spice
 .include models/led.spice
@@ -15,6 +16,7 @@ biolux-column: copier error at codes 8 and 63
 .include models/edge.spice
 
 .param vlogic=1.8
+.param row_edge=1n
 
 * ---------------------------------------------------------------------------
 * 1.8 V inputs through 1 kOhm
@@ -49,7 +51,7 @@ vvtest vtest 0 3.0
 
 xpixel vdd 0 col vcas data data_b monl led prog_gate_b prog_dummy prog_col_b write mon_sel_b pixel
 xrow 0 prog_gate_b prog_dummy prog_col_b write mon_sel_b row_lines
-xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=110u t1=140u
+xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=110u t1=140u tedge={row_edge}
 vled led nled pwl(0 0.5 130u 0.5 130.01u 0 135u 0 135.01u 1.0 140u 1.0 140.01u 0.5 160u 0.5 160.01u 0 165u 0 165.01u 1.0)
 xled nled 0 led vf=2.5
 

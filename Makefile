@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/column.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists column test own-tests signoff pending clean
+.PHONY: all netlists column edges test own-tests signoff pending clean
 
 all: netlists
 
@@ -34,6 +34,15 @@ build/xschem/%.spice: xschem/%.sch
 
 column: netlists
 	signoff sim $(CONFIG) column --corner tt --samples 0
+
+# ---------------------------------------------------------------------------
+# Copier error against row-strobe edge time, outside CI
+# ---------------------------------------------------------------------------
+# Twenty copier runs (four edge times at five corners), three at a time,
+# written to doc/edges.md.
+
+edges: netlists
+	tclsh benches/edges.tcl
 
 # ---------------------------------------------------------------------------
 # Tests: own tests, then the whole sign-off, then the open items

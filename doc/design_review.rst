@@ -30,10 +30,12 @@ names the bench or run that shows the case.
        errs by -5 % to -10 %.
      - high
      - Both calibration switches land on col, where 1 pF absorbs the charge.
-       prog_dummy falls 5 ns after prog_gate_b rises, with 1 to 2 ns edges
-       at the pixel, and the precharge buffer holds col between rows.
-     - copier bench, codes 8 and 63, every corner. The 10 ns edge run is
-       not yet made.
+       prog_dummy falls 4 ns after prog_gate_b has reached vdd, with 1 to
+       2 ns edges at the pixel, and the precharge buffer holds col between
+       rows.
+     - copier bench, codes 8 and 63, every corner; the edge sweep of 1 to
+       20 ns outside CI (Copier error against row-strobe edge time,
+       section 1)
    * - R2
      - ff, 70 C, code 8. The source's Vsd steps from 1.11 V while
        programming to 2.49 V while driving the LED, which adds +3.5 %

@@ -19,7 +19,7 @@ vlogic_fast vddl_fast 0 pwl(0 0 {tfast} {vlogic})
 vref_fast nref_fast 0 pwl(0 0 {tfast} {vdd})
 iref_fast nref_fast iref_fast 1u
 
-* code 63 from the logic supply, 1 ns edges
+* code 63, high with the logic supply
 vcode_fast ncode_fast 0 pwl(0 0 {tfast} {vlogic})
 rcode0_fast ncode_fast code0_fast 1k
 rcode1_fast ncode_fast code1_fast 1k
@@ -32,7 +32,7 @@ xbias_fast vdd_fast 0 iref_fast nbias_fast ncasc_fast ntail_fast vcas_fast bias
 xdac_fast vdd_fast vddl_fast 0 code0_fast code1_fast code2_fast code3_fast code4_fast code5_fast
 + nbias_fast ncasc_fast col_fast rep_fast current_dac
 
-* col at 3.0 V once up, the replica likewise
+* col and the replica at 0.6 vdd (3.0 V at 5 V)
 vcol_fast col_fast 0 pwl(0 0 {tfast} {0.6*vdd})
 vrep_fast rep_fast 0 pwl(0 0 {tfast} {0.6*vdd})
 

@@ -63,28 +63,38 @@ whole, then the open items in signoff/pending):
 
 .ci/run installs what the tests use and calls `make test`.
 
+The copier error against row-strobe edge time (1, 5, 10 and 20 ns at every
+corner, three runs at a time, outside CI), written to doc/edges.md:
+
+    make edges
+
+No row is programmed before the power-up time of 100 us after the supply
+ramp, and every transient bench starts its first row slot at 110 us.
+
 ## 3. Results
 
-The following table is the sign-off table (spec/table.md) of the run
-`signoff run signoff/column.toml` made on 2026-12-22 with the schematics of
-this revision. Every figure comes from the schematic (no layout exists yet).
-The model, sequencer and flow rows are not built and are listed in
-signoff/pending.
+The following table is taken from the sign-off table (spec/table.md) of the
+run `signoff run signoff/column.toml -j 3`, made on 2026-12-22 at commit
+3dd69ed, which ended SIGNOFF OPEN with 13 of 22 spec items passed. Every
+figure comes from the schematic (no layout exists yet). The test-mode, model,
+sequencer and flow rows are not built and are listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean LED current at code 32 | 0.95 to 1.05 | 0.99974 | uA | tt | met, schematic |
+| mean LED current at code 32 | 0.95 to 1.05 | 0.99969 | uA | tt | met, schematic |
 | pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met, schematic |
 | spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.00081 | %^2 | tt, mean of 10 samples | met, schematic |
-| copier error, code 8 | -3 to 3 | 1.64 | % | fs | met, schematic |
+| copier error, code 8 | -3 to 3 | 0.47 | % | ff | met, schematic |
 | copier error, code 63 | -3 to 3 | -0.26 | % | sf | met, schematic |
 | droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.18 | % | ff, 70 C | met, schematic |
-| code 8 settling in a 15 us row | -2 to 2 | 0.22 | % | sf | met, schematic |
+| code 8 settling in a 15 us row | -2 to 2 | 0.23 | % | sf | met, schematic |
 | LED current change, vf 2.5 to 3.5 V | at most 2 | 0.032 | % | ss | met, schematic |
 | monitor reading error, codes 8 to 63 | -1 to 1 | -0.37 | % | sf, 70 C | met, schematic |
 | display-mode overhead current | at most 40 | 11.1 | uA | tt | met, schematic |
 | precharge loop phase margin | at least 60 | 77.7 | deg | ff | met, schematic |
 | conveyor loop phase margin | at least 60 | 87.8 | deg | ff | met, schematic |
+| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.4 | us | fs | met, schematic |
+| test mode through the sequencer's logic | at most 0 | | pixels | | not built |
 | model against transistors, code 32 | -2 to 2 | | % | | not built |
 | sequencer bench, reset, routing and slack | | | | | not built |
 
@@ -97,7 +107,7 @@ not exist yet, so they stand open in signoff/pending until it does.
 |--------|----------|
 | xschem/ | leaf schematics |
 | spice/ | column and wire loads |
-| benches/ | ngspice benches, bench models (LED, row driver, column edge) and figures.tcl |
+| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl and edges.tcl |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the edge-time sweep |

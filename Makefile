@@ -14,7 +14,7 @@ CONFIG   := signoff/column.toml
 TILE     := signoff/pixel_tile.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists layout pictures column test own-tests signoff pending crossings clean
+.PHONY: all netlists layout pictures column edges test own-tests signoff pending crossings clean
 
 all: netlists
 
@@ -68,6 +68,15 @@ column: netlists layout
 	signoff sim $(CONFIG) column --corner tt --samples 0
 
 # ---------------------------------------------------------------------------
+# Copier error against row-strobe edge time, outside CI
+# ---------------------------------------------------------------------------
+# Twenty copier runs (four edge times at five corners), three at a time,
+# written to doc/edges.md.
+
+edges: netlists layout
+	tclsh benches/edges.tcl
+
+# ---------------------------------------------------------------------------
 # Tests: own tests, then both sign-offs whole, then the open items
 # ---------------------------------------------------------------------------
 
@@ -90,7 +99,7 @@ own-tests: netlists
 # Each block's shorter benches at the crossings of process, supply,
 # temperature and passives, three at a time. The table lands in doc/.
 
-CROSSED := copier settling droop vf precharge_loop conveyor_loop monitor
+CROSSED := copier settling droop vf precharge_loop conveyor_loop startup monitor
 
 crossings: netlists layout
 	$(MAKE) -j3 $(CROSSED:%=crossed-%)

@@ -50,7 +50,6 @@ vvtest vtest 0 3.0
 * ---------------------------------------------------------------------------
 
 xpixel vdd 0 col vcas data data_b monl led prog_gate_b prog_dummy prog_col_b write mon_sel_b pixel
-xrow 0 prog_gate_b prog_dummy prog_col_b write mon_sel_b row_lines
 xdriver prog_gate_b prog_dummy prog_col_b write mon_sel_b row_driver t0=110u t1=140u tedge={row_edge}
 vled led nled pwl(0 0.5 130u 0.5 130.01u 0 135u 0 135.01u 1.0 140u 1.0 140.01u 0.5 160u 0.5 160.01u 0 165u 0 165.01u 1.0)
 xled nled 0 led vf=2.5

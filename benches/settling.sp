@@ -43,13 +43,11 @@ vvtest vtest 0 3.0
 * ---------------------------------------------------------------------------
 
 xpixel_a vdd 0 col vcas data data_b monl led_a gate_b_a dummy_a col_b_a write_a sel_b_a pixel
-xrow_a 0 gate_b_a dummy_a col_b_a write_a sel_b_a row_lines
 xdriver_a gate_b_a dummy_a col_b_a write_a sel_b_a row_driver t0=110u t1=125u
 vled_a led_a nled_a 0
 xled_a nled_a 0 led vf=3.0
 
 xpixel_b vdd 0 col vcas data data_b monl led_b gate_b_b dummy_b col_b_b write_b sel_b_b pixel
-xrow_b 0 gate_b_b dummy_b col_b_b write_b sel_b_b row_lines
 xdriver_b gate_b_b dummy_b col_b_b write_b sel_b_b row_driver t0=140u t1=155u tlen1=150u
 vled_b led_b nled_b 0
 xled_b nled_b 0 led vf=3.0

@@ -7,8 +7,8 @@ biolux-column: copier error of one pixel in the drawn tile, among its neighbours
 * codes 63, 8, 63 and 63 on column 0 and code 63 on column 1, and each row's
 * latch is written with a 1 at the end of its slot. The first slot waits
 * 130 us because the bias takes up to about 50 us to settle after the supply
-* ramp at the cold corners. The column lines keep the whole column's
-* estimated wire loads on top of the tile's own extracted lines. The pixel under test is
+* ramp at the cold corners. The column lines carry the tile's own extracted
+* lines and the estimated run from the edge to row 0. The pixel under test is
 * column 0, row 1. Its DAC current is averaged over the 1 us before its gate
 * is sampled, and its LED current over 1 us, 9 us after the last slot, once
 * its neighbours have been programmed and written. Row 2 gives the same

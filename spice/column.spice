@@ -54,50 +54,34 @@ xlines vss col vcas data data_b monl column_lines
 * pixels and their row lines
 xpixel0 vdd vss col vcas data data_b monl led0 prog_gate_b0 prog_dummy0 prog_col_b0
 + write0 mon_sel_b0 pixel
-xrow0 vss prog_gate_b0 prog_dummy0 prog_col_b0 write0 mon_sel_b0 row_lines
 xpixel1 vdd vss col vcas data data_b monl led1 prog_gate_b1 prog_dummy1 prog_col_b1
 + write1 mon_sel_b1 pixel
-xrow1 vss prog_gate_b1 prog_dummy1 prog_col_b1 write1 mon_sel_b1 row_lines
 xpixel2 vdd vss col vcas data data_b monl led2 prog_gate_b2 prog_dummy2 prog_col_b2
 + write2 mon_sel_b2 pixel
-xrow2 vss prog_gate_b2 prog_dummy2 prog_col_b2 write2 mon_sel_b2 row_lines
 xpixel3 vdd vss col vcas data data_b monl led3 prog_gate_b3 prog_dummy3 prog_col_b3
 + write3 mon_sel_b3 pixel
-xrow3 vss prog_gate_b3 prog_dummy3 prog_col_b3 write3 mon_sel_b3 row_lines
 xpixel4 vdd vss col vcas data data_b monl led4 prog_gate_b4 prog_dummy4 prog_col_b4
 + write4 mon_sel_b4 pixel
-xrow4 vss prog_gate_b4 prog_dummy4 prog_col_b4 write4 mon_sel_b4 row_lines
 xpixel5 vdd vss col vcas data data_b monl led5 prog_gate_b5 prog_dummy5 prog_col_b5
 + write5 mon_sel_b5 pixel
-xrow5 vss prog_gate_b5 prog_dummy5 prog_col_b5 write5 mon_sel_b5 row_lines
 xpixel6 vdd vss col vcas data data_b monl led6 prog_gate_b6 prog_dummy6 prog_col_b6
 + write6 mon_sel_b6 pixel
-xrow6 vss prog_gate_b6 prog_dummy6 prog_col_b6 write6 mon_sel_b6 row_lines
 xpixel7 vdd vss col vcas data data_b monl led7 prog_gate_b7 prog_dummy7 prog_col_b7
 + write7 mon_sel_b7 pixel
-xrow7 vss prog_gate_b7 prog_dummy7 prog_col_b7 write7 mon_sel_b7 row_lines
 xpixel8 vdd vss col vcas data data_b monl led8 prog_gate_b8 prog_dummy8 prog_col_b8
 + write8 mon_sel_b8 pixel
-xrow8 vss prog_gate_b8 prog_dummy8 prog_col_b8 write8 mon_sel_b8 row_lines
 xpixel9 vdd vss col vcas data data_b monl led9 prog_gate_b9 prog_dummy9 prog_col_b9
 + write9 mon_sel_b9 pixel
-xrow9 vss prog_gate_b9 prog_dummy9 prog_col_b9 write9 mon_sel_b9 row_lines
 xpixel10 vdd vss col vcas data data_b monl led10 prog_gate_b10 prog_dummy10 prog_col_b10
 + write10 mon_sel_b10 pixel
-xrow10 vss prog_gate_b10 prog_dummy10 prog_col_b10 write10 mon_sel_b10 row_lines
 xpixel11 vdd vss col vcas data data_b monl led11 prog_gate_b11 prog_dummy11 prog_col_b11
 + write11 mon_sel_b11 pixel
-xrow11 vss prog_gate_b11 prog_dummy11 prog_col_b11 write11 mon_sel_b11 row_lines
 xpixel12 vdd vss col vcas data data_b monl led12 prog_gate_b12 prog_dummy12 prog_col_b12
 + write12 mon_sel_b12 pixel
-xrow12 vss prog_gate_b12 prog_dummy12 prog_col_b12 write12 mon_sel_b12 row_lines
 xpixel13 vdd vss col vcas data data_b monl led13 prog_gate_b13 prog_dummy13 prog_col_b13
 + write13 mon_sel_b13 pixel
-xrow13 vss prog_gate_b13 prog_dummy13 prog_col_b13 write13 mon_sel_b13 row_lines
 xpixel14 vdd vss col vcas data data_b monl led14 prog_gate_b14 prog_dummy14 prog_col_b14
 + write14 mon_sel_b14 pixel
-xrow14 vss prog_gate_b14 prog_dummy14 prog_col_b14 write14 mon_sel_b14 row_lines
 xpixel15 vdd vss col vcas data data_b monl led15 prog_gate_b15 prog_dummy15 prog_col_b15
 + write15 mon_sel_b15 pixel
-xrow15 vss prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_lines
 .ends column

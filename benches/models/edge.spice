@@ -2,7 +2,7 @@
 * edge.spice    supplies, reference and column edge for pixel benches
 * ---------------------------------------------------------------------------
 * The column edge with its DAC output through an ammeter (vdac) onto col, the
-* column lines' wire loads and the 1 pF column load. The deck supplies the
+* wire run from the edge to row 0 and the 1 pF column load. The deck supplies the
 * 1.8 V inputs code0 to code5, pre, pwm and test, and vtest. The supplies
 * ramp up in 1 us from a cold start, since no operating point is solved, and
 * the benches start their first slot at 110 us, after the power-up time of

@@ -2,7 +2,7 @@
 * row_driver.spice    5 V row strobes of one pixel row
 * ---------------------------------------------------------------------------
 * PWL sources through the driver's output resistance; the row line's own
-* capacitance is in the column's wire loads. Programming slots start at t0
+* capacitance is in the drawn pixel's extraction. Programming slots start at t0
 * and t1 and last tlen and tlen1. tw1 to tw4 start extra write pulses
 * (bit-planes), and tsel to tdesel is the monitor-select window. Unused times
 * lie past the run. Sources in series add up, so that the slots need no

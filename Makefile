@@ -96,13 +96,14 @@ own-tests: netlists
 # ---------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ---------------------------------------------------------------------------
-# Each block's shorter benches at the crossings of process, supply,
-# temperature and passives, three at a time. The table lands in doc/.
+# The benches at the crossings of process, supply, temperature and
+# passives, one bench at a time with its six crossings side by side. The
+# table lands in doc/.
 
-CROSSED := copier settling droop vf precharge_loop conveyor_loop startup monitor
+CROSSED := copier settling droop vf precharge_loop conveyor_loop startup column monitor
 
 crossings: netlists layout
-	$(MAKE) -j3 $(CROSSED:%=crossed-%)
+	$(MAKE) -j1 $(CROSSED:%=crossed-%)
 	tclsh crossings/crossings.tcl table doc/crossings.md $(CROSSED)
 
 crossed-%:

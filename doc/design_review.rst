@@ -152,3 +152,65 @@ table, on the schematic at the five corners of the sign-off run.
      - conveyor_loop runs codes 8 and 63 at vtest 2.5 and 3.5 V and reports
        the lowest margin, 87.8 degrees (ff).
      - conveyor_loop bench, every corner
+
+3. Review of the first landing
+------------------------------
+
+The landed schematics were reviewed by simulation. Each finding below was
+run on the netlists, and the last column names what covers it now. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Start-up, 1 us supply ramp, ss and fs at 0 C. The DAC current was
+       still far from its final value when every bench programmed its first
+       row at 30 us, so the copier error at code 8 read 1.64 % at fs and row
+       0 of the column bench read 1.66 % (fs) and 0.93 % (ss) below the
+       other rows. No row showed the bias's start-up.
+     - high
+     - The start-up bench runs the bias and DAC at code 63 from 0 V with
+       1 us and 1 ms ramps. The DAC current settles within 0.5 % at most
+       44.4 us after the ramp (fs, 1 us ramp). The power-up time is 100 us,
+       and every bench starts its first row slot at 110 us. The copier error
+       at code 8, fs, is then 0.41 %, and row 0 lies within 0.03 % of the
+       other rows at ss and fs.
+     - row bias_startup at every corner; copier and column benches at ss
+       and fs; design note "Bias settling after power-up"
+   * - L2
+     - Row-strobe edges of 10 ns with prog_dummy 5 ns behind the start of
+       the prog_gate_b edge. The dummy starts to conduct while the gate
+       switch is still on, and the copier error at code 8 rises several-fold.
+     - medium
+     - The row-driver model gives every strobe one edge time, and prog_dummy
+       falls 4 ns after prog_gate_b has reached vdd. The copier bench was
+       swept over 1, 5, 10 and 20 ns at every corner. Every corner holds up
+       to 10 ns (2.35 % at ff), and 20 ns misses at ff (3.08 %), so the row
+       drivers must give edges of at most 10 ns at the pixel.
+     - `make edges`, outside CI, and its table "Copier error against
+       row-strobe edge time"; design note "Copier error with slow row-strobe
+       edges"
+   * - L3
+     - The DAC and bias cascodes sit in isolated p-wells, whose junctions to
+       the deep n-well and the substrate are missing from the schematics,
+       with their leakage at 70 C and their capacitance on the steering
+       nodes.
+     - low
+     - Not repaired yet. The junctions come with the column model, whose
+       bit weights must include them, and the item stands in
+       signoff/pending.
+     - none yet
+   * - L4
+     - A design note gave the first row slot at 5 us, while the benches
+       started at 30 us.
+     - low
+     - The notes "Operating point fails at gmin = 1e-15 S" and "Bias
+       settling after power-up" now give the benches' 110 us.
+     - reading of the notes against the benches

@@ -3,11 +3,13 @@
 # pictures.tcl    PNG pictures of the built pixel and tile
 # ---------------------------------------------------------------------------
 # Renders build/layout/pixel.gds and pixel_tile.gds with KLayout in batch
-# mode and the kit's layer colours, into build/layout/*.png. KLayout is used
+# mode and the kit's layer colours, into doc/images/*.png, which are
+# committed for the README. KLayout is used
 # because Magic's own "plot pnm" drew a blank picture without a display.
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
+set images [file join $root doc images]
 set colours [file join $env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
 
 # KLayout from Debian where it is missing
@@ -34,7 +36,8 @@ foreach {cell size} {pixel 600 pixel_tile 800} {
         puts stderr "pictures.tcl: no $source; run make layout first"
         exit 1
     }
-    set picture [file join $build $cell.png]
+    file mkdir $images
+    set picture [file join $images $cell.png]
     file delete $picture
     exec klayout -b -rd source=$source -rd colours=$colours -rd picture=$picture \
         -rd size=$size -r $macro >@ stdout 2>@ stderr
@@ -42,5 +45,5 @@ foreach {cell size} {pixel 600 pixel_tile 800} {
         puts stderr "pictures.tcl: KLayout wrote no $picture"
         exit 1
     }
-    puts "wrote $picture"
+    puts "pictures.tcl made $picture from $source"
 }

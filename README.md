@@ -42,8 +42,10 @@ LED for binary-coded PWM.
 | level_shifter | xschem/level_shifter.sch | cross-coupled shifter with 5 V output inverters |
 | monitor_conveyor | xschem/monitor_conveyor.sch | regulated PMOS cascode in its own well, wide-swing cascoded mirror, power-down and park switch |
 
-spice/column.spice joins the leaves into the column and spice/wire_loads.spice
-holds the estimated wire loads of the column and row lines.
+spice/column.spice joins the leaves into the column. The pixel is drawn
+(section 4), and every bench simulates its extracted layout at each pixel
+site, so spice/wire_loads.spice holds only the estimated run of the column
+lines from the column edge to row 0.
 
 ## 2. Use
 
@@ -57,7 +59,8 @@ figures):
     make column
 
 The pixel and the 2 by 4 pixel tile, from their Magic scripts into
-build/layout/, and PNG pictures of both drawn by layout/pictures.tcl:
+build/layout/, and PNG pictures of both, drawn by layout/pictures.tcl into
+doc/images/:
 
     make layout
     make pictures
@@ -75,40 +78,75 @@ corner, three runs at a time, outside CI), written to doc/edges.md:
 
     make edges
 
+The benches at the crossed corners (process, supply, temperature and
+passives taken to opposite ends, outside CI), written to doc/crossings.md:
+
+    make crossings
+
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and every transient bench starts its first row slot at 110 us.
 
 ## 3. Results
 
-The following table is taken from the sign-off table (spec/table.md) of the
-run `signoff run signoff/column.toml -j 3`, made on 2026-12-22 at commit
-3dd69ed, which ended SIGNOFF OPEN with 13 of 22 spec items passed. Every
-figure comes from the schematic (no layout exists yet). The test-mode, model,
-sequencer and flow rows are not built and are listed in signoff/pending.
+The following table is the sign-off table (spec/table.md) of the run
+`signoff run signoff/column.toml` that `make test` made in a fresh clone on
+2026-12-22 (SIGNOFF OPEN, 13 of 22 spec items passed). Every figure comes
+from the extracted pixel at all sixteen sites, with the column edge (bias,
+DAC, precharge buffer, level shifters and conveyor) simulated from its
+schematics, which is why signoff reports each row as met on the schematic.
+The test-mode, model, sequencer and flow rows are not built and are listed
+in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean LED current at code 32 | 0.95 to 1.05 | 0.99969 | uA | tt | met, schematic |
-| pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met, schematic |
-| spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.00081 | %^2 | tt, mean of 10 samples | met, schematic |
-| copier error, code 8 | -3 to 3 | 0.47 | % | ff | met, schematic |
-| copier error, code 63 | -3 to 3 | -0.26 | % | sf | met, schematic |
-| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.18 | % | ff, 70 C | met, schematic |
-| code 8 settling in a 15 us row | -2 to 2 | 0.23 | % | sf | met, schematic |
-| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.032 | % | ss | met, schematic |
-| monitor reading error, codes 8 to 63 | -1 to 1 | -0.37 | % | sf, 70 C | met, schematic |
-| display-mode overhead current | at most 40 | 11.1 | uA | tt | met, schematic |
-| precharge loop phase margin | at least 60 | 77.7 | deg | ff | met, schematic |
-| conveyor loop phase margin | at least 60 | 87.8 | deg | ff | met, schematic |
-| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.4 | us | fs | met, schematic |
+| mean LED current at code 32 | 0.95 to 1.05 | 0.99794 | uA | tt | met |
+| pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met |
+| spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.0020 | %^2 | tt, mean of 10 samples | met |
+| copier error, code 8 | -3 to 3 | 0.67 | % | ff | met |
+| copier error, code 63 | -3 to 3 | -0.31 | % | sf | met |
+| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.28 | % | ff, 70 C | met |
+| code 8 settling in a 15 us row | -2 to 2 | 0.42 | % | ff | met |
+| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.12 | % | ss | met |
+| monitor reading error, codes 8 to 63 | -1 to 1 | -0.36 | % | sf, 70 C | met |
+| display-mode overhead current | at most 40 | 11.1 | uA | tt | met |
+| precharge loop phase margin | at least 60 | 77.7 | deg | ff | met |
+| conveyor loop phase margin | at least 60 | 89.0 | deg | ff | met |
+| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.4 | us | fs | met |
 | test mode through the sequencer's logic | at most 0 | | pixels | | not built |
 | model against transistors, code 32 | -2 to 2 | | % | | not built |
 | sequencer bench, reset, routing and slack | | | | | not built |
 
-The spread and monitor rows are specified on the extracted layout, which does
-not exist yet, so they stand open in signoff/pending until it does.
+The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
+same `make test` (SIGNOFF PASS). Its results are given in the following
+table. The copier row is judged on the extracted tile, programmed by the
+column edge's schematics.
 
-## 4. Layout of the repository
+| Item | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors in both, pixel and tile |
+| LVS | match, pixel (14 devices) and tile (112 devices) |
+| extraction | capacitance only |
+| copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.55 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
+| planted layout fault (dummy drawn full size) | caught by LVS |
+
+No row is programmed before the power-up time of 100 us after the supply
+ramp, and the row drivers must give the pixel edges of at most 10 ns
+(document "Copier error against row-strobe edge time"). The crossed corners
+outside CI are recorded in "Benches at the crossed corners".
+
+## 4. Layout
+
+The pixel is drawn at a pitch of 25 um by 25 um by layout/pixel.tcl with
+Magic's device generators. Column lines run on metal 2 and row lines on
+metal 3 from edge to edge, so that pixels abut, and the 242 fF MIM storage
+capacitor lies over the PMOS well. The pictures below were made by
+layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
+
+![Pixel](doc/images/pixel.png)
+
+![Pixel tile, two columns of four rows](doc/images/pixel_tile.png)
+
+## 5. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
@@ -118,4 +156,5 @@ not exist yet, so they stand open in signoff/pending until it does.
 | benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl and edges.tcl |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
-| doc/ | design review, design notes and the edge-time sweep |
+| crossings/ | configuration and script of the crossed-corner runs, outside CI |
+| doc/ | design review, design notes, the edge-time and crossing tables, layout pictures |

@@ -26,3 +26,27 @@ on an idle one. Its nine points each need a 15 us slot and 43 us of
 selection, because monl takes up to 25 us to charge from its parked 0 V at
 code 8. The droop bench holds a 16.7 ms frame in 13 to 15 s under the same
 conditions (tt and ff), since its step may grow to 2 us after the rows.
+
+## Extracted pixel
+
+Once the pixel was drawn, every bench simulates its extracted layout (88 fF
+of wiring capacitance and 121 coupling capacitors a pixel) at each of the
+sixteen sites. The column bench at tt was timed on one core a run, with
+`signoff sim signoff/column.toml column --corner tt --samples 0`, once with
+the extracted pixel and once with `--schematic`, side by side with a third
+run (the monitor bench) on an otherwise lightly loaded machine.
+
+| Bench   | Pixel     | Wall time  |
+|---------|-----------|------------|
+| column  | schematic | 2 min 57 s |
+| column  | extracted | 3 min 31 s |
+| monitor | extracted | 6 min 23 s |
+
+The monitor figure was taken while a whole sign-off run shared all eight
+cores, so it overstates an idle core's time. The column bench with the
+extracted pixel is 31 s over the plan's budget of 3 minutes a run.
+
+The whole `signoff run signoff/column.toml` with the extracted pixel took
+15 min 16 s of wall time and 103 min of CPU time on 8 cores, of which the
+spec check took 911 s and the planted fault 4 s. The five monitor runs
+start last and set the end of the run.

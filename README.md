@@ -126,7 +126,7 @@ column edge's schematics.
 | DRC, KLayout deck and Magic full rules | 0 errors in both, pixel and tile |
 | LVS | match, pixel (14 devices) and tile (112 devices) |
 | extraction | capacitance only |
-| copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.55 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
+| copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.54 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
 | planted layout fault (dummy drawn full size) | caught by LVS |
 
 No row is programmed before the power-up time of 100 us after the supply

@@ -50,3 +50,8 @@ The whole `signoff run signoff/column.toml` with the extracted pixel took
 15 min 16 s of wall time and 103 min of CPU time on 8 cores, of which the
 spec check took 911 s and the planted fault 4 s. The five monitor runs
 start last and set the end of the run.
+
+The CI script in a fresh clone with an empty HOME (`bash .ci/run`, which
+builds everything and runs both sign-offs whole) took 19 min 43 s of wall
+time on 8 cores, while other simulations shared the machine. Its column
+spec check took 1,089 s and the tile's sign-off about 90 s.

@@ -69,10 +69,11 @@ and to the other nets.
 | mon_sel_b   | 6.1                                  |
 
 Sixteen abutted pixels therefore carry about 82 fF on col, against the
-60 fF that the column's wire-load estimate assumed for the whole column. Once
-the column simulates the extracted pixel, the estimates of column_lines and
-row_lines count these lines twice. What lies outside the pixel array is only
-the run from the last pixel to the column edge, which is not drawn yet.
+60 fF that the first wire-load estimate assumed for the whole column. The
+column now simulates the extracted pixel, so the estimates of the column and
+row lines over the array were dropped. What lies outside the pixel array is
+only the run from row 0 to the column edge, which is not drawn yet and keeps
+an estimate of 6 fF a line in spice/wire_loads.spice.
 
 ## 4. Couplings onto the held gate
 

@@ -20,6 +20,6 @@ The edge's xschem netlists are turned into plain subcircuits by the build
 (build/subckt/) and read by the configuration's spice includes as bench
 models, so the configuration's only cells are the tile and its pixel. The
 row is then judged on the extracted tile driven by the schematic edge, and
-the configuration says so beside the includes. The row closes at tt with
-0.548 % (`signoff sim signoff/pixel_tile.toml tile_copier --corner tt`,
-extracted tile, schematic edge).
+the configuration says so beside the includes. In the CI run the row is met
+at 0.54 % (tt), 0.34 % (ss) and 0.85 % (ff), on the extracted tile driven by
+the schematic edge.

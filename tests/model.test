@@ -54,6 +54,32 @@ test model-signs "copier errors of opposite sign and a heavy bit 5" -body {
 } -result {1 1 1}
 
 # ---------------------------------------------------------------------------
+# Behaviour in display, test and ping-pong use
+# ---------------------------------------------------------------------------
+
+# failures that the behaviour bench counts with a parameter file
+proc behaviour_failures {name} {
+    global root cases
+    set work [file join $root build tests model_behaviour]
+    file mkdir $work
+    exec iverilog -g2012 -o [file join $work behaviour.vvp] [file join $root model column.sv] \
+        [file join $cases model_behaviour.sv] 2>@1
+    set output [exec vvp -n [file join $work behaviour.vvp] +parameters=[file join $cases $name] 2>@1]
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        error "no failure count:\n$output"
+    }
+    return $failures
+}
+
+test model-behaviour "PWM latch, droop, monitor settling and gain, ping-pong" -body {
+    behaviour_failures model_behaviour.txt
+} -result 0
+
+test model-behaviour-wrong "the same checks fail with other parameters" -body {
+    expr {[behaviour_failures model_signs.txt] > 0}
+} -result 1
+
+# ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
 

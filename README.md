@@ -83,6 +83,17 @@ passives taken to opposite ends, outside CI), written to doc/crossings.md:
 
     make crossings
 
+The real-number model's prediction at code 32 and its DAC linearity, from a
+parameter file of block figures (document "Real-number model of the
+column"):
+
+    tclsh model/run_model.tcl PARAMETER_FILE
+
+The test-mode sequencer's self-checking bench on the model, with its reset
+test:
+
+    signoff sim signoff/column.toml sequencer --corner tt
+
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and every transient bench starts its first row slot at 110 us.
 
@@ -115,6 +126,12 @@ in signoff/pending.
 | test mode through the sequencer's logic | at most 0 | | pixels | | not built |
 | model against transistors, code 32 | -2 to 2 | | % | | not built |
 | sequencer bench, reset, routing and slack | | | | | not built |
+
+The sequencer rows were met after that run, in
+`signoff sim signoff/column.toml sequencer --corner tt` alone: 0 failures in
+the self-checking bench and 0 outputs unknown after reset, from the
+sequencer's RTL on the real-number model. The planted early measure strobe
+gives 32 failures in the same bench.
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same `make test` (SIGNOFF PASS). Its results are given in the following
@@ -153,7 +170,10 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | xschem/ | leaf schematics |
 | layout/ | Magic scripts of the pixel and the pixel tile, and their pictures |
 | spice/ | column, pixel tile and wire loads |
-| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl and edges.tcl |
+| model/ | real-number SystemVerilog model of the column, its runner and prediction testbench |
+| rtl/ | test-mode sequencer |
+| flow/ | OpenROAD flow script and constraints of the sequencer |
+| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl and edges.tcl, the sequencer's Icarus benches |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |

@@ -39,7 +39,7 @@ module column #(
     real monitor_gain;
     real monitor_offset_ua;
 
-    // copier error = copier_constant_pct + copier_slope / sqrt(I / 1 uA)
+    // copier error = copier_constant_pct + copier_slope_pct / sqrt(I / 1 uA)
     real copier_constant_pct;
     real copier_slope_pct;
 

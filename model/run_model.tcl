@@ -28,7 +28,11 @@ if {![file isfile $parameters] || ![file readable $parameters]} {
 # Benches run side by side at every corner, so each run compiles into a
 # folder of its own.
 
-set work [file join $root build model run[pid]]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work [file join $env(SIGNOFF_DIR) model_run[pid]]
+} else {
+    set work [file join $root build model run[pid]]
+}
 file mkdir $work
 set image [file join $work predict.vvp]
 set sources [list [file join $here column.sv] [file join $here predict.sv]]

@@ -89,13 +89,11 @@ module sequencer_check;
 
     realtime released_at;
     realtime col_on_at [ROWS];
-    realtime gate_on_at [ROWS];
     realtime gate_off_at [ROWS];
     realtime selected_at [ROWS];
     realtime pre_off_at;
     realtime code_changed_at;
     realtime last_gate_on;
-    realtime last_column_off;
     int      programmed [ROWS];
     int      bits_written [ROWS];
     int      selected [ROWS];
@@ -108,7 +106,7 @@ module sequencer_check;
     bit      test_seen;
 
     logic [ROWS-1:0] last_gate_b, last_dummy, last_col_b, last_write, last_sel_b;
-    logic            last_pre, last_pwm, last_test, last_measure, last_mon_sel, last_done;
+    logic            last_pre, last_test, last_measure, last_mon_sel, last_done;
     logic [5:0]      last_code;
     logic [3:0]      last_row, last_mon_row;
     logic            write_pwm [ROWS];
@@ -136,7 +134,6 @@ module sequencer_check;
         last_write   = write_row;
         last_sel_b   = sel_b;
         last_pre     = pre;
-        last_pwm     = pwm;
         last_test    = test;
         last_measure = measure;
         last_mon_sel = mon_sel;
@@ -155,7 +152,6 @@ module sequencer_check;
             col_on_at[r] = edge_at;
         if (last_gate_b[r] && !gate_b[r]) begin
             programmed[r]++;
-            gate_on_at[r] = edge_at;
             if (programmed[r] > 1)
                 fail($sformatf("row %0d programmed again", r));
             if (r != next_row)
@@ -197,11 +193,8 @@ module sequencer_check;
             fail($sformatf("row %0d dummy turned off after the gate switch turned on", r));
         if (last_dummy[r] && !dummy[r] && (!gate_b[r] || !(edge_at > gate_off_at[r])))
             fail($sformatf("row %0d dummy turned on before the gate switch turned off", r));
-        if (!last_col_b[r] && col_b[r]) begin
-            last_column_off = edge_at;
-            if (!gate_b[r] || dummy[r])
-                fail($sformatf("row %0d left col before its gate was sampled and its dummy on", r));
-        end
+        if (!last_col_b[r] && col_b[r] && (!gate_b[r] || dummy[r]))
+            fail($sformatf("row %0d left col before its gate was sampled and its dummy on", r));
 
         // latch writes
         if (!last_write[r] && write_row[r])
@@ -322,7 +315,6 @@ module sequencer_check;
             selected[index]     = 0;
             measured[index]     = 0;
             col_on_at[index]    = 0.0;
-            gate_on_at[index]   = 0.0;
             gate_off_at[index]  = 0.0;
             selected_at[index]  = 0.0;
             write_pwm[index]    = 1'b0;
@@ -336,7 +328,6 @@ module sequencer_check;
         pre_off_at       = 0.0;
         code_changed_at  = 0.0;
         last_gate_on     = 0.0;
-        last_column_off  = 0.0;
 
         wait (model.ready === 1'b1);
         #(5 * CLOCK_NS);

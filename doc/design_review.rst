@@ -136,9 +136,11 @@ table, on the schematic at the five corners of the sign-off run.
      - The conveyor takes 22 to 25 us to settle within 1 % at code 8 from
        display mode (unit runs). The monitor bench reads 42.5 us after
        selection, its first point starting from the parked line. The
-       sequencer is not built; its entry in signoff/pending carries the rule
-       of at least 40 us from selection to measure strobe.
-     - monitor bench; the sequencer bench when it exists
+       sequencer waits 45 us from selection to measure strobe, and its bench
+       on the model fails any shorter wait and any reading taken before the
+       model's 25 us monitor settling.
+     - monitor bench; sequencer bench, with the planted early measure
+       strobe
    * - S3
      - A signed change passes a maximum-only row however large a loss, so a
        10 % fall in LED current would pass the 2 % vf row and an 8 % droop

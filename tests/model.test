@@ -1,135 +1,107 @@
 # ---------------------------------------------------------------------------
-# model.test    known answers of the model bench's figures
+# model.test    known answers and bad inputs of the column model
 # ---------------------------------------------------------------------------
 
 package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set runner [file join $root model run_model.tcl]
 set cases [file join $root tests cases]
-source [file join $root benches model.tcl]
 
-proc records {name bench} {
-    global cases
-    figures::read_measured [file join $cases $name] $bench
-}
-
-proc text_of {name} {
-    global cases
-    set channel [open [file join $cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc near {value expected {tolerance 1e-3}} {
-    expr {abs($value - $expected) <= $tolerance * max(1.0, abs($expected))}
-}
-
-proc all_near {values expected} {
-    foreach value $values reference $expected {
-        if {![near $value $reference]} {
-            return 0
+proc model_figures {name} {
+    global runner cases
+    set output [exec tclsh $runner [file join $cases $name] 2>@1]
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            dict set found $key $value
         }
     }
-    return [expr {[llength $values] == [llength $expected]}]
+    return $found
 }
 
-proc complete_parameters {} {
-    set values {}
-    foreach bit {0 1 2 3 4 5} {
-        dict set values dac_bit${bit}_ua [expr {0.03125 * (1 << $bit)}]
-    }
-    dict set values copier_error_code8_pct 0.5
-    dict set values copier_error_code63_pct -0.25
-    dict set values droop_pct_per_ms -0.01
-    dict set values monitor_gain 0.995
-    dict set values monitor_offset_ua 0.001
-    return $values
+# The model prints seven significant digits.
+proc near {value expected} {
+    expr {abs($value - $expected) <= 2e-6 * max(1.0, abs($expected))}
 }
 
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
 
-test copier-sign "LED against DAC, signed, and the mean column voltage" -body {
-    all_near [model::copier [records model_copier_known.txt copier]] {2.0 -2.0 3.6}
-} -result 1
-
-test copier-order "the same errors in the other order" -body {
-    all_near [model::copier [records model_copier_reordered.txt copier]] {2.0 -2.0 3.6}
-} -result 1
-
-test droop-rate "a falling current is a negative rate per ms" -body {
-    near [model::droop_rate [records model_droop_falling.txt droop]] -0.2
-} -result 1
-
-test monitor-fit "gain and offset in uA through two points" -body {
-    all_near [model::monitor_fit [records model_monitor_known.txt monitor]] {0.99 0.01}
-} -result 1
-
-test monitor-order "the same line in the other order" -body {
-    all_near [model::monitor_fit [records model_monitor_reordered.txt monitor]] {0.99 0.01}
-} -result 1
-
-test bits-ua "six bit currents in uA, bit 0 first" -body {
-    all_near [model::bits [records model_bits_known.txt bits]] {0.031 0.063 0.125 0.25 0.5 1.0}
-} -result 1
-
-test outputs-read "the three model outputs" -body {
-    set found [model::read_outputs [text_of model_outputs_known.txt]]
-    list [near [dict get $found model_iled_code32_ua] 1.012] [near [dict get $found model_inl_lsb] -0.21] \
-        [near [dict get $found model_dnl_lsb] 0.08]
+test model-known "code 32 copy, INL and DNL of the hand-computed case" -body {
+    set found [model_figures model_known.txt]
+    list [near [dict get $found model_iled_code32_ua] [expr {1.0 - 1.0 / 300}]] \
+        [near [dict get $found model_inl_lsb] -0.25] \
+        [near [dict get $found model_dnl_lsb] [expr {2.0 / 7}]]
 } -result {1 1 1}
 
-test agreement-sign "model above the transistors is positive" -body {
-    list [near [model::agreement_pct 1.02 1.0] 2.0] [near [model::agreement_pct 1.0 1.02] -1.96078]
-} -result {1 1}
+test model-reordered "order, comments and blank lines do not matter" -body {
+    set found [model_figures model_reordered.txt]
+    list [near [dict get $found model_iled_code32_ua] [expr {1.0 - 1.0 / 300}]] \
+        [near [dict get $found model_inl_lsb] -0.25] \
+        [near [dict get $found model_dnl_lsb] [expr {2.0 / 7}]]
+} -result {1 1 1}
 
-test parameters-file "every parameter once, one name and value a line" -body {
-    set path [makeFile {} model_parameters.txt]
-    model::write_parameters $path [complete_parameters]
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set names {}
-    foreach line $lines {
-        lassign $line name value
-        lappend names $name
+# A copier error of the wrong sign gives 1.004007 uA, a 1/I fit 1.007542 uA
+# and a doubled bit 5 moves every figure.
+test model-signs "copier errors of opposite sign and a heavy bit 5" -body {
+    set found [model_figures model_signs.txt]
+    list [near [dict get $found model_iled_code32_ua] 1.005993] \
+        [near [dict get $found model_inl_lsb] -1.5] \
+        [near [dict get $found model_dnl_lsb] 3.0]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------
+# Behaviour in display, test and ping-pong use
+# ---------------------------------------------------------------------------
+
+# failures that the behaviour bench counts with a parameter file
+proc behaviour_failures {name} {
+    global root cases
+    set work [file join $root build tests model_behaviour]
+    file mkdir $work
+    exec iverilog -g2012 -o [file join $work behaviour.vvp] [file join $root model column.sv] \
+        [file join $cases model_behaviour.sv] 2>@1
+    set output [exec vvp -n [file join $work behaviour.vvp] +parameters=[file join $cases $name] 2>@1]
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        error "no failure count:\n$output"
     }
-    list [llength $lines] [lsort -unique $names] [near [lindex [lindex $lines 5] 1] 1.0]
-} -result [list 11 [lsort {dac_bit0_ua dac_bit1_ua dac_bit2_ua dac_bit3_ua dac_bit4_ua dac_bit5_ua
-    copier_error_code8_pct copier_error_code63_pct droop_pct_per_ms monitor_gain monitor_offset_ua}] 1]
+    return $failures
+}
+
+test model-behaviour "PWM latch, droop, monitor settling and gain, ping-pong" -body {
+    behaviour_failures model_behaviour.txt
+} -result 0
+
+test model-behaviour-wrong "the same checks fail with other parameters" -body {
+    expr {[behaviour_failures model_signs.txt] > 0}
+} -result 1
 
 # ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
 
-foreach {name script} {
-    copier-no-code63 {model::copier [records model_copier_no_code63.txt copier]}
-    copier-twice {model::copier [records model_copier_twice.txt copier]}
-    copier-missing-file {model::copier [records no_such_file.txt copier]}
-    droop-backwards {model::droop_rate [records model_droop_backwards.txt droop]}
-    droop-wrong-bench {model::droop_rate [records model_copier_known.txt droop]}
-    monitor-equal {model::monitor_fit [records model_monitor_equal.txt monitor]}
-    bits-missing {model::bits [records model_bits_missing.txt bits]}
-    bits-garbled {model::bits [records model_bits_garbled.txt bits]}
-    outputs-missing {model::read_outputs [text_of model_outputs_missing.txt]}
-    outputs-garbled {model::read_outputs [text_of model_outputs_garbled.txt]}
-    outputs-twice {model::read_outputs [text_of model_outputs_twice.txt]}
-    agreement-no-current {model::agreement_pct 1.0 0.0}
-    parameters-missing {model::write_parameters [makeFile {} model_missing.txt] [dict remove [complete_parameters] droop_pct_per_ms]}
-    parameters-unknown {model::write_parameters [makeFile {} model_unknown.txt] [dict replace [complete_parameters] gain_pct 1]}
-    parameters-nan {model::write_parameters [makeFile {} model_nan.txt] [dict replace [complete_parameters] monitor_gain nan]}
+foreach {name file} {
+    missing-file    no_such_file.txt
+    garbled-value   model_garbled.txt
+    not-a-number    model_nan.txt
+    no-value        model_no_value.txt
+    extra-word      model_extra_word.txt
+    missing-name    model_missing.txt
+    repeated-name   model_repeated.txt
+    unknown-name    model_unknown.txt
+    zero-bit        model_zero_bit.txt
 } {
-    test fails-$name "a bad input is an error" -body {
-        catch $script
-    } -result 1
+    test model-fails-$name "a bad parameter file exits non-zero and prints no figure" -body {
+        set status [catch {exec tclsh $runner [file join $cases $file]} output]
+        list $status [regexp { = } $output]
+    } -result {1 0}
 }
 
-test fails-no-run "outside a sign-off run the bench exits non-zero and prints no figure" -body {
-    set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
-        tclsh [file join $root benches model.tcl]} output]
+test model-fails-no-argument "the runner needs a parameter file" -body {
+    set status [catch {exec tclsh $runner} output]
     list $status [regexp { = } $output]
 } -result {1 0}
 

@@ -129,6 +129,21 @@ column edge's schematics.
 | copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.55 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
 | planted layout fault (dummy drawn full size) | caught by LVS |
 
+The model bench was added after that run. Each corner was run on its own
+with `signoff sim signoff/column.toml model --corner CORNER`, not in a whole
+sign-off run, and gave the agreement of the model with the transistors at
+code 32 in the following table (extracted pixel, schematic column edge).
+Its block runs and the parameters that they give are described in the design
+note "Model bench".
+
+| Corner | Transistors (uA) | Model (uA) | Agreement (%) | Limit (%) | Run time on one core |
+|--------|------------------|------------|---------------|-----------|----------------------|
+| tt     | 1.0012           | 1.0017     | 0.048         | -2 to 2   | 2 min 3 s            |
+| ss     | 1.0004           | 1.0003     | -0.0086       | -2 to 2   | 2 min 1 s            |
+| ff     | 1.0023           | 1.0032     | 0.091         | -2 to 2   | 1 min 50 s           |
+| sf     | 1.0006           | 1.0005     | -0.0082       | -2 to 2   | 1 min 59 s           |
+| fs     | 1.0020           | 1.0028     | 0.080         | -2 to 2   | 1 min 50 s           |
+
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and the row drivers must give the pixel edges of at most 10 ns
 (document "Copier error against row-strobe edge time"). The crossed corners
@@ -153,7 +168,7 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | xschem/ | leaf schematics |
 | layout/ | Magic scripts of the pixel and the pixel tile, and their pictures |
 | spice/ | column, pixel tile and wire loads |
-| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl and edges.tcl |
+| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl, edges.tcl and the model bench (model.tcl) |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |

@@ -390,7 +390,6 @@ proc model::measured {name bench} {
 
 proc model::main {} {
     global env root
-    variable parameters
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -405,30 +404,34 @@ proc model::main {} {
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
 
-    # block runs
+    # block runs, each parameter printed as its run ends
+    set values {}
     simulate copier [copier_deck]
     lassign [copier [measured copier copier]] error8 error63 column
-    simulate bits [bits_deck $column]
-    set currents [bits [measured bits bits]]
-    simulate droop [droop_deck]
-    set rate [droop_rate [measured droop droop]]
-    simulate monitor [monitor_deck]
-    lassign [monitor_fit [measured monitor monitor]] gain offset
-
-    # parameter file
-    set values {}
-    foreach bit {0 1 2 3 4 5} current $currents {
-        dict set values dac_bit${bit}_ua $current
-    }
     dict set values copier_error_code8_pct $error8
     dict set values copier_error_code63_pct $error63
+    figures::print copier_error_code8_pct $error8
+    figures::print copier_error_code63_pct $error63
+
+    simulate bits [bits_deck $column]
+    foreach bit {0 1 2 3 4 5} current [bits [measured bits bits]] {
+        dict set values dac_bit${bit}_ua $current
+        figures::print dac_bit${bit}_ua $current
+    }
+
+    simulate droop [droop_deck]
+    set rate [droop_rate [measured droop droop]]
     dict set values droop_pct_per_ms $rate
+    figures::print droop_pct_per_ms $rate
+
+    simulate monitor [monitor_deck]
+    lassign [monitor_fit [measured monitor monitor]] gain offset
     dict set values monitor_gain $gain
     dict set values monitor_offset_ua $offset
+    figures::print monitor_gain $gain
+    figures::print monitor_offset_ua $offset
+
     write_parameters parameters.txt $values
-    foreach name $parameters {
-        figures::print $name [dict get $values $name]
-    }
 
     # model, then transistors at code 32
     if {![file readable $runner]} {

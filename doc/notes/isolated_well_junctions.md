@@ -5,7 +5,7 @@
 Every NMOS cascode of the DAC and of the bias has its body tied to its own
 source, which needs a p-well of its own inside a deep n-well. The bodies stay
 on their sources, because with the bodies on vss the col current rose 3 % as
-col moved from 2.3 V to 4.6 V (note "DAC cascodes"). The deep n-wells are
+col moved from 2.3 V to 4.6 V (note "DAC cascodes: impact ionization and drifting off branches"). The deep n-wells are
 tied to vdd. Each p-well then forms a junction from the cascode's source to
 vdd, and each deep n-well a junction from vss to vdd.
 

@@ -14,9 +14,9 @@ CONFIG   := signoff/column.toml
 TILE     := signoff/pixel_tile.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists layout pictures column edges test own-tests signoff pending crossings clean
+.PHONY: all netlists logic layout pictures column edges test own-tests signoff pending crossings clean
 
-all: netlists
+all: netlists logic
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -40,6 +40,16 @@ build/subckt/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< >$@
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends$$' $@ || (echo "no subcircuit $* in $@"; exit 1)
+
+# ---------------------------------------------------------------------------
+# Logic: the sequencer and its row decode for d_cosim
+# ---------------------------------------------------------------------------
+
+logic: build/logic/testmode.vvp
+
+build/logic/testmode.vvp: benches/testmode_top.sv rtl/test_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Layout: the pixel and the 2 by 4 tile from their Magic scripts
@@ -80,7 +90,7 @@ edges: netlists layout
 # Tests: own tests, then both sign-offs whole, then the open items
 # ---------------------------------------------------------------------------
 
-test: netlists layout
+test: netlists logic layout
 	tclsh tests/all.tcl
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \

@@ -260,6 +260,68 @@ proc figures::monitor {records} {
     print worst_error_pct [worst $errors]
 }
 
+# done TDONE; reading K TON TOFF IMON; pixel K ROW VSELECT IPIXEL. Each of the
+# sixteen readings is compared with the pixel whose mon_sel_b is low during
+# it, and every row must be read exactly once.
+proc figures::testmode {records} {
+    set done [lindex [select $records done 1] 0 0]
+    set readings [select $records reading 4]
+    if {[llength $readings] != 16} {
+        error "[llength $readings] readings, not 16"
+    }
+    set selects {}
+    foreach record [select $records pixel 4] {
+        lassign $record reading row vselect current
+        dict set selects [expr {int($reading)}] [expr {int($row)}] [list $vselect $current]
+    }
+
+    set errors {}
+    set count 0
+    set read {}
+    set previous 0.0
+    set index 0
+    foreach record $readings {
+        lassign $record reading on off mon
+        set reading [expr {int($reading)}]
+        if {$reading != [incr index]} {
+            error "reading $reading out of order"
+        }
+        if {$on <= $previous || $off <= $on} {
+            error "reading $reading has no strobe of its own"
+        }
+        set previous $off
+        if {![dict exists $selects $reading] || [dict size [dict get $selects $reading]] != 16} {
+            error "reading $reading does not list sixteen pixels"
+        }
+        set pixels [dict get $selects $reading]
+        set highest [tcl::mathfunc::max {*}[lmap {row pair} $pixels {lindex $pair 0}]]
+        set chosen {}
+        dict for {row pair} $pixels {
+            if {[lindex $pair 0] < 0.5 * $highest} {
+                lappend chosen $row
+            }
+        }
+        if {[llength $chosen] != 1} {
+            error "reading $reading selects [llength $chosen] pixels"
+        }
+        set row [lindex $chosen 0]
+        if {$row in $read} {
+            error "row $row read twice"
+        }
+        lappend read $row
+        set value [error_pct $mon [lindex [dict get $pixels $row] 1]]
+        lappend errors $value
+        if {abs($value) > 1.0} {
+            incr count
+        }
+    }
+    if {$done <= $previous} {
+        error "done rises before the last reading ends"
+    }
+    print errors $count
+    print worst_error_pct [worst $errors]
+}
+
 # loop CASE UNITY_GAIN_HZ PHASE_DEG; the lowest margin over the cases
 proc figures::loop {records} {
     set margins {}
@@ -389,7 +451,7 @@ proc figures::startup {columns} {
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     lassign $argv bench path
-    set benches {column copier tile settling droop vf monitor loop startup}
+    set benches {column copier tile settling droop vf monitor testmode loop startup}
     if {[llength $argv] != 2 || $bench ni $benches} {
         puts stderr "usage: figures.tcl [join $benches |] FILE"
         exit 2

@@ -106,6 +106,15 @@ test startup-order "the worse ramp in either position" -body {
     list [near [dict get $found settle_us] 79.9] [near [dict get $found peak_ua] 3.0]
 } -result {1 1}
 
+test testmode-errors "readings outside 1 % of the selected pixel's own current" -body {
+    set found [figures_of testmode testmode_known.txt]
+    list [dict get $found errors] [near [dict get $found worst_error_pct] -2.0]
+} -result {2 1}
+
+test testmode-reordered "worst by magnitude, with its sign, in the other order" -body {
+    near [dict get [figures_of testmode testmode_reordered.txt] worst_error_pct] 2.0
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
@@ -127,6 +136,11 @@ foreach {name bench file} {
     startup-unsettled startup startup_drifting.data
     startup-negative startup startup_negative.data
     startup-warm startup startup_warm.data
+    testmode-row-twice testmode testmode_twice.txt
+    testmode-short testmode testmode_short.txt
+    testmode-stale-strobe testmode testmode_stale.txt
+    testmode-unselected testmode testmode_unselected.txt
+    testmode-garbled testmode testmode_garbled.txt
 } {
     test fails-$name "a bad input exits non-zero and prints no figure" -body {
         set status [catch {exec tclsh $script $bench [file join $cases $file]} output]

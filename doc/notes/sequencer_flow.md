@@ -23,6 +23,9 @@ in the following table (318 cells after synthesis).
 | setup slack, fast    | 79.02  | ns   |
 | hold slack, fast     | 0.123  | ns   |
 
-The flow took 197 s of wall time (about 7 minutes of CPU time on up to eight
-threads) on the first runs. The flow's own `make lvs` fails as installed on
+The flow runs on two threads (NUM_CORES), so that it can run beside the
+ngspice benches. `tclsh flow/run.tcl` then took 133 s of wall time and
+2 min 42 s of CPU time, with the figures above unchanged. The first run, on
+all eight threads, took 197 s of wall time and 7 min of CPU time while other
+simulations shared the machine. The flow's own `make lvs` fails as installed on
 sky130hd, so it is not run.

@@ -44,25 +44,25 @@ vpixel14 vdd vdd_pixel14 0
 vpixel15 vdd vdd_pixel15 0
 
 * ---------------------------------------------------------------------------
-* Clock, reset, start and codes
+* Reset, start and codes
 * ---------------------------------------------------------------------------
+* The 10 MHz clock runs inside benches/testmode_top.sv.
 * codes by row: 0 8, 1 63, 2 16, 3 48, 4 32, 5 8, 6 63, 7 24, 8 40, 9 56, 10 12, 11 32, 12 63, 13 8, 14 20, 15 44
 
-vclock nclock 0 pulse(0 {vlogic} 50n 1n 1n 49n 100n)
 vreset nreset 0 pwl(0 0 5u 0 5.001u {vlogic})
 vstart nstart 0 pwl(0 0 6u 0 6.001u {vlogic})
 vone none 0 {vlogic}
 vzero nzero 0 0
 * A threshold band would pass each edge through unknown, which Verilog counts
 * as an edge of its own, so both thresholds are at mid-supply.
-abridge_in [nclock nreset nstart none nzero] [d_clock d_reset d_start d_one d_zero] logic_in
+abridge_in [nreset nstart none nzero] [d_reset d_start d_one d_zero] logic_in
 .model logic_in adc_bridge(in_low={0.5*vlogic} in_high={0.5*vlogic} rise_delay=1n fall_delay=1n)
 
 * ---------------------------------------------------------------------------
 * Sequencer and row decode
 * ---------------------------------------------------------------------------
 
-asequencer [d_clock d_reset d_start
+asequencer [d_reset d_start
 + d_one d_zero d_one d_one d_zero d_zero
 + d_zero d_one d_zero d_one d_zero d_zero
 + d_zero d_zero d_one d_zero d_zero d_zero
@@ -86,7 +86,9 @@ asequencer [d_clock d_reset d_start
 + d_write15 d_write14 d_write13 d_write12 d_write11 d_write10 d_write9 d_write8 d_write7 d_write6 d_write5 d_write4 d_write3 d_write2 d_write1 d_write0
 + d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 + ] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testmode.vvp"]
+* Icarus cannot step back. Its outputs are held 20 ns, two maximum steps, so
+* that none lands inside an analog step that ngspice must then shorten.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testmode.vvp"] delay=20n
 
 * ---------------------------------------------------------------------------
 * 1.8 V outputs through 1 kOhm
@@ -256,6 +258,9 @@ xpixel15 vdd_pixel15 0 col vcas data data_b monl led15 prog_gate_b15 prog_dummy1
 save i(vmon) v(measure) v(done)
 save i(vpixel0) i(vpixel1) i(vpixel2) i(vpixel3) i(vpixel4) i(vpixel5) i(vpixel6) i(vpixel7) i(vpixel8) i(vpixel9) i(vpixel10) i(vpixel11) i(vpixel12) i(vpixel13) i(vpixel14) i(vpixel15)
 save v(mon_sel_b0) v(mon_sel_b1) v(mon_sel_b2) v(mon_sel_b3) v(mon_sel_b4) v(mon_sel_b5) v(mon_sel_b6) v(mon_sel_b7) v(mon_sel_b8) v(mon_sel_b9) v(mon_sel_b10) v(mon_sel_b11) v(mon_sel_b12) v(mon_sel_b13) v(mon_sel_b14) v(mon_sel_b15)
+* ngspice lowers trtol to 1 wherever an XSPICE device is present, which
+* would give this run a finer time-step control than every other bench.
+set xtrtol=7
 run
 echo "bench testmode" > measured.txt
 meas tran tdone when v(done)=0.9 rise=1

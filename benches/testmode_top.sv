@@ -4,11 +4,15 @@
 // d_cosim passes at most 32 bits through one port, so the vectors are split
 // into ports of 32 bits or fewer. The deck lists every port's bits most
 // significant first, in the order of the ports.
+//
+// The 10 MHz clock runs here and never reaches an analog node. As a source
+// in the deck, each of its edges was a breakpoint that cut ngspice's step to
+// 0.1 ns, which nearly tripled the time points of the run.
 
 `timescale 1ns / 1ps
 
 module testmode_top (
-    input  logic [2:0]  control,
+    input  logic [1:0]  control,
     input  logic [31:0] codes_high,
     input  logic [31:0] codes_middle,
     input  logic [31:0] codes_low,
@@ -20,13 +24,17 @@ module testmode_top (
     output logic [15:0] select_rows
 );
 
+    logic        clock = 1'b0;
     logic [5:0]  code;
     logic        pre, pwm, test, measure, done;
     logic [3:0]  row, mon_row;
     logic        prog_gate_b, prog_dummy, prog_col_b, write, mon_sel;
 
+    // bench clock
+    always #50 clock = ~clock;
+
     test_sequencer sequencer (
-        .clk         (control[2]),
+        .clk         (clock),
         .reset_n     (control[1]),
         .start       (control[0]),
         .codes       ({codes_high, codes_middle, codes_low}),

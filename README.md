@@ -83,6 +83,15 @@ passives taken to opposite ends, outside CI), written to doc/crossings.md:
 
     make crossings
 
+The test-mode sequencer (rtl/test_sequencer.sv, described in
+doc/sequencer.md) is compiled with its bench's row decode for ngspice's
+d_cosim by `make logic`, and taken through the stock OpenROAD flow on
+sky130hd into build/flow by
+
+    tclsh flow/run.tcl
+
+which needs FLOW_HOME and prints the routing and slack figures.
+
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and every transient bench starts its first row slot at 110 us.
 
@@ -115,6 +124,19 @@ in signoff/pending.
 | test mode through the sequencer's logic | at most 0 | | pixels | | not built |
 | model against transistors, code 32 | -2 to 2 | | % | | not built |
 | sequencer bench, reset, routing and slack | | | | | not built |
+
+The sequencer's flow was run alone afterwards, with
+`signoff sim signoff/column.toml flow --corner tt`. Its rows are given in
+the following table (slow and fast Liberty corners of sky130_fd_sc_hd, 5 %
+derate, 10 MHz).
+
+| Row | Limit | Result | Unit | Status |
+|---|---|---|---|---|
+| route violations | at most 0 | 0 | | met |
+| setup slack, slow | at least 0 | 77.57 | ns | met |
+| hold slack, slow | at least 0 | 0.884 | ns | met |
+| setup slack, fast | at least 0 | 79.02 | ns | met |
+| hold slack, fast | at least 0 | 0.123 | ns | met |
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same `make test` (SIGNOFF PASS). Its results are given in the following

@@ -33,3 +33,39 @@ run then printed none. The delay shifts every output by the same 20 ns.
 ngspice lowers trtol from 7 to 1 wherever an XSPICE device is present. The
 deck sets xtrtol to 7, the time-step control of every other bench; trtol 1
 gave more time-reversal errors, not fewer.
+
+## Results of the first full runs
+
+The bench was run at every corner with
+`signoff sim signoff/column.toml testmode -j 2` (the bench entry was added to
+signoff/column.toml for that run only). Every run programmed the sixteen rows
+(codes 8, 63, 16, 48, 32, 8, 63, 24, 40, 56, 12, 32, 63, 8, 20 and 44 for
+rows 0 to 15), read each row exactly once and raised done, with no interface
+error. The row function_test is not met, so the bench is not in
+signoff/column.toml. The results are given in the following table (schematic
+column edge, extracted pixel at all sixteen sites).
+
+| Corner | Pixels outside 1 % | Worst error (%) | Wall time  |
+|--------|--------------------|-----------------|------------|
+| tt     | 3                  | 2.67            | 9 min 24 s |
+| ss     | 3                  | 2.01            | 9 min 24 s |
+| ff     | 3                  | 2.55            | 5 min 52 s |
+| sf     | 2                  | 1.73            | 5 min 52 s |
+| fs     | 3                  | 2.64            | 5 min 26 s |
+
+The tt and ss runs shared the machine with other simulations (load average
+near 6), and ff, sf and fs ran on a quieter machine. A single tt run on an idle
+machine, before the 20 ns output delay, took 5 min 40 s.
+
+The misses are not settling. A separate run at tt with a select-to-measure
+time of 75 us, which averaged the monitor current over 1 us windows from
+30 us to 75 us after each selection, gave the same reading in every window
+to 0.01 %. Some readings carry an extra current of about 6.7 nA into monl
+(2.66 % at code 8, 1.34 % at code 16, 0.31 % at code 63), which the pixel's
+own supply pin does not carry, and others carry none. Which rows carry it
+changed with the wait (rows 0, 2 and 13 with the 45 us wait, rows 0, 5 and 7
+with 75 us), so it depends on the timing of the monitor phase and not on the
+row or its code. Its source (an unselected pixel's floating output, the
+conveyor, or a path through the selected pixel that bypasses its supply pin)
+has not been found. The monitor bench, which programs its pixel 16 us
+before each selection, does not show it.

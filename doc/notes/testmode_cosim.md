@@ -65,7 +65,9 @@ to 0.01 %. Some readings carry an extra current of about 6.7 nA into monl
 own supply pin does not carry, and others carry none. Which rows carry it
 changed with the wait (rows 0, 2 and 13 with the 45 us wait, rows 0, 5 and 7
 with 75 us), so it depends on the timing of the monitor phase and not on the
-row or its code. Its source (an unselected pixel's floating output, the
-conveyor, or a path through the selected pixel that bypasses its supply pin)
-has not been found. The monitor bench, which programs its pixel 16 us
+row or its code. The fifteen unselected pixels draw less than 1 nA from their
+supply pins in all during every reading of the tt run, so the extra current
+comes from none of the pixel supplies. Its source (the conveyor, or a path
+into the selected pixel's output that bypasses its supply pin) has not been
+found. The monitor bench, which programs its pixel 16 us
 before each selection, does not show it.

@@ -94,6 +94,15 @@ test:
 
     signoff sim signoff/column.toml sequencer --corner tt
 
+The test-mode sequencer (rtl/test_sequencer.sv, described in
+doc/sequencer.md) is compiled with its bench's row decode for ngspice's
+d_cosim by `make logic`, and is taken through the stock OpenROAD flow on
+sky130hd into build/flow by
+
+    tclsh flow/run.tcl
+
+which needs FLOW_HOME and prints the routing and slack figures.
+
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and every transient bench starts its first row slot at 110 us.
 
@@ -132,6 +141,19 @@ The sequencer rows were met after that run, in
 the self-checking bench and 0 outputs unknown after reset, from the
 sequencer's RTL on the real-number model. The planted early measure strobe
 gives 32 failures in the same bench.
+
+The sequencer's flow was run alone afterwards, with
+`signoff sim signoff/column.toml flow --corner tt`. Its rows are given in
+the following table (slow and fast Liberty corners of sky130_fd_sc_hd, 5 %
+derate, 10 MHz).
+
+| Row | Limit | Result | Unit | Status |
+|---|---|---|---|---|
+| route violations | at most 0 | 0 | | met |
+| setup slack, slow | at least 0 | 77.57 | ns | met |
+| hold slack, slow | at least 0 | 0.884 | ns | met |
+| setup slack, fast | at least 0 | 79.02 | ns | met |
+| hold slack, fast | at least 0 | 0.123 | ns | met |
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same `make test` (SIGNOFF PASS). Its results are given in the following

@@ -49,9 +49,10 @@ lines from the column edge to row 0.
 
 ## 2. Use
 
-The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Magic, Tcl
-and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is
-signed off.
+The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Magic,
+Icarus Verilog 13, Yosys, OpenROAD with its flow scripts at $FLOW_HOME, Tcl
+and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF
+PASS is signed off.
 
 The column at the typical corner (netlists, then the column bench and its
 figures):
@@ -109,18 +110,21 @@ ramp, and every transient bench starts its first row slot at 110 us.
 ## 3. Results
 
 The following table is the sign-off table (spec/table.md) of the run
-`signoff run signoff/column.toml` that `make test` made in a fresh clone on
-2026-12-22 (SIGNOFF OPEN, 13 of 22 spec items passed). Every figure comes
-from the extracted pixel at all sixteen sites, with the column edge (bias,
-DAC, precharge buffer, level shifters and conveyor) simulated from its
-schematics, which is why signoff reports each row as met on the schematic.
-The test-mode, model, sequencer and flow rows are not built and are listed
-in signoff/pending.
+`signoff run signoff/column.toml` that `bash .ci/run` made in a fresh clone
+with an empty HOME on 2026-12-22 (SIGNOFF OPEN, 21 of 22 spec items passed,
+the three planted faults caught, 17 min 32 s for the whole CI script on
+8 cores). The analog figures come from the extracted pixel at all sixteen
+sites, with the column edge (bias, DAC, precharge buffer, level shifters and
+conveyor) simulated from its schematics, which is why signoff reports those
+rows as met on the schematic. The model row compares the real-number model
+with the same transistors, and the sequencer rows come from its RTL on the
+model (Icarus) and from the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | mean LED current at code 32 | 0.95 to 1.05 | 0.99794 | uA | tt | met |
 | pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met |
+| test mode driven by the sequencer's logic (d_cosim) | at most 0 | 3 | pixels | tt, ss, ff, fs (2 at sf) | missed, open |
 | spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.0020 | %^2 | tt, mean of 10 samples | met |
 | copier error, code 8 | -3 to 3 | 0.67 | % | ff | met |
 | copier error, code 63 | -3 to 3 | -0.31 | % | sf | met |
@@ -132,33 +136,22 @@ in signoff/pending.
 | precharge loop phase margin | at least 60 | 77.7 | deg | ff | met |
 | conveyor loop phase margin | at least 60 | 89.0 | deg | ff | met |
 | bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.4 | us | fs | met |
-| test mode through the sequencer's logic | at most 0 | | pixels | | not built |
-| model against transistors, code 32 | -2 to 2 | | % | | not built |
-| sequencer bench, reset, routing and slack | | | | | not built |
+| model against transistors, code 32 | -2 to 2 | 0.091 | % | ff | met |
+| sequencer bench failures on the model | at most 0 | 0 | | | met |
+| sequencer outputs unknown after reset | at most 0 | 0 | | | met |
+| route violations | at most 0 | 0 | | | met |
+| setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 77.57, 79.02 | ns | | met |
+| hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.884, 0.123 | ns | | met |
 
-The sequencer rows were met after that run, in
-`signoff sim signoff/column.toml sequencer --corner tt` alone: 0 failures in
-the self-checking bench and 0 outputs unknown after reset, from the
-sequencer's RTL on the real-number model. The planted early measure strobe
-gives 32 failures in the same bench.
-
-The sequencer's flow was run alone afterwards, with
-`signoff sim signoff/column.toml flow --corner tt`. Its rows are given in
-the following table (slow and fast Liberty corners of sky130_fd_sc_hd, 5 %
-derate, 10 MHz).
-
-| Row | Limit | Result | Unit | Status |
-|---|---|---|---|---|
-| route violations | at most 0 | 0 | | met |
-| setup slack, slow | at least 0 | 77.57 | ns | met |
-| hold slack, slow | at least 0 | 0.884 | ns | met |
-| setup slack, fast | at least 0 | 79.02 | ns | met |
-| hold slack, fast | at least 0 | 0.123 | ns | met |
+The test-mode row is open in signoff/pending. The run completes at every
+corner, but two or three readings a corner carry an extra current of about
+6.7 nA into monl whose source is not found yet (design note "Sequencer logic
+in the transistor run").
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
-same `make test` (SIGNOFF PASS). Its results are given in the following
-table. The copier row is judged on the extracted tile, programmed by the
-column edge's schematics.
+same CI run (SIGNOFF PASS). Its results are given in the following table.
+The copier row is judged on the extracted tile, programmed by the column
+edge's schematics, which the configuration reads as bench subcircuits.
 
 | Item | Result |
 |---|---|
@@ -168,20 +161,12 @@ column edge's schematics.
 | copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.54 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
 | planted layout fault (dummy drawn full size) | caught by LVS |
 
-The model bench was added after that run. Each corner was run on its own
-with `signoff sim signoff/column.toml model --corner CORNER`, not in a whole
-sign-off run, and gave the agreement of the model with the transistors at
-code 32 in the following table (extracted pixel, schematic column edge).
-Its block runs and the parameters that they give are described in the design
-note "Model bench".
-
-| Corner | Transistors (uA) | Model (uA) | Agreement (%) | Limit (%) | Run time on one core |
-|--------|------------------|------------|---------------|-----------|----------------------|
-| tt     | 1.0012           | 1.0017     | 0.048         | -2 to 2   | 2 min 3 s            |
-| ss     | 1.0004           | 1.0003     | -0.0086       | -2 to 2   | 2 min 1 s            |
-| ff     | 1.0023           | 1.0032     | 0.091         | -2 to 2   | 1 min 50 s           |
-| sf     | 1.0006           | 1.0005     | -0.0082       | -2 to 2   | 1 min 59 s           |
-| fs     | 1.0020           | 1.0028     | 0.080         | -2 to 2   | 1 min 50 s           |
+The planted faults of the column are the precharge compensation capacitor
+drawn 3 by 3 um (caught by the precharge loop row), the pixel's dummy drawn
+at the gate switch's full width in layout and schematic (the model's copier
+parameter moves and the copier row at code 8 catches it) and a measure
+strobe raised 15 us after selection instead of 45 us (caught by the
+sequencer bench).
 
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and the row drivers must give the pixel edges of at most 10 ns

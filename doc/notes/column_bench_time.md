@@ -55,3 +55,8 @@ The CI script in a fresh clone with an empty HOME (`bash .ci/run`, which
 builds everything and runs both sign-offs whole) took 19 min 43 s of wall
 time on 8 cores, while other simulations shared the machine. Its column
 spec check took 1,089 s and the tile's sign-off about 90 s.
+
+With the model bench, the sequencer bench and flow, and the test-mode run
+added, the same CI script took 17 min 32 s of wall time and 121 min of CPU
+time on 8 cores (column spec check 893 s, its three planted faults 58 s,
+the tile's sign-off about 80 s).

@@ -205,10 +205,16 @@ was eased.
        with their leakage at 70 C and their capacitance on the steering
        nodes.
      - low
-     - Not repaired yet. The junctions come with the column model, whose
-       bit weights must include them, and the item stands in
+     - Not repaired yet. With the junctions drawn as the kit's p-well to
+       deep n-well and deep n-well to substrate diodes, every transient
+       bench stopped within 13 ns, because the combined library's cards
+       scale a tiny series resistance by the area. Reruns with the kit's
+       ngspice cards moved the copier errors by less than 0.001 % and the
+       monitor errors by 0.001 %, but the start-up bench did not converge.
+       The bodies stay on their sources, and the item stands in
        signoff/pending.
-     - none yet
+     - design note "Isolated-well junctions of the DAC and bias cascodes"
+       (runs outside the sign-off)
    * - L4
      - A design note gave the first row slot at 5 us, while the benches
        started at 30 us.

@@ -199,4 +199,4 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |
-| doc/ | design review, design notes, the edge-time and crossing tables, layout pictures |
+| doc/ | datasheet, design review, design notes, the model and sequencer documents, the edge-time and crossing tables, layout pictures |

@@ -53,13 +53,16 @@ module test_sequencer #(
     // -----------------------------------------------------------------------
     // Monitor step, in clock cycles
     // -----------------------------------------------------------------------
-    // The address settles one cycle before the select and the select drops
-    // with the end of the strobe, so the monitor switches break before make.
+    // The address settles one cycle before the select, so the monitor
+    // switches break before make. The select drops one cycle after the end
+    // of the strobe, because the switch's turn-off charge would otherwise
+    // fall inside the reading.
 
     localparam int SELECT_ON   = 1;
     localparam int MEASURE_ON  = SELECT_ON + SETTLE_CYCLES;
     localparam int MEASURE_OFF = MEASURE_ON + MEASURE_CYCLES;
-    localparam int STEP_CYCLES = MEASURE_OFF + 1;
+    localparam int SELECT_OFF  = MEASURE_OFF + 1;
+    localparam int STEP_CYCLES = SELECT_OFF + 1;
 
     localparam int LONGEST = (POWER_UP_CYCLES > STEP_CYCLES)
                            ? ((POWER_UP_CYCLES > SLOT_CYCLES) ? POWER_UP_CYCLES : SLOT_CYCLES)
@@ -176,7 +179,7 @@ module test_sequencer #(
             test        <= (phase == CONVEYOR_ON) || monitoring;
             if (monitoring)
                 mon_row <= index;
-            mon_sel     <= monitoring && count >= WIDTH'(SELECT_ON) && count < WIDTH'(MEASURE_OFF);
+            mon_sel     <= monitoring && count >= WIDTH'(SELECT_ON) && count < WIDTH'(SELECT_OFF);
             measure     <= monitoring && count >= WIDTH'(MEASURE_ON) && count < WIDTH'(MEASURE_OFF);
             done        <= (phase == FINISHED);
         end

@@ -93,9 +93,12 @@ reset with start already high.
 | 100.1 to 340.1    | sixteen row slots, rows 0 to 15                          |
 | 340.1             | test rises                                               |
 | 340.3             | mon_sel rises for row 0                                  |
-| 385.3 to 386.3    | measure high, then mon_sel falls                         |
-|                   | rows 1 to 15 follow every 46.2 us                        |
-| 1079.4            | done rises and test falls                                |
+| 385.3 to 386.3    | measure high                                             |
+| 386.4             | mon_sel falls                                            |
+|                   | rows 1 to 15 follow every 46.3 us                        |
+| 1081.0            | done rises and test falls                                |
 
-Each monitor step sets mon_row one cycle before mon_sel rises, and mon_sel
-falls with measure, so the monitor switches break before they make.
+Each monitor step sets mon_row one cycle before mon_sel rises, so the
+monitor switches break before they make. mon_sel falls one cycle after
+measure, so the charge that the monitor switch and the pixel's output node
+take when the switch opens stays outside the strobe.

@@ -59,14 +59,56 @@ machine, before the 20 ns output delay, took 5 min 40 s.
 The misses are not settling. A separate run at tt with a select-to-measure
 time of 75 us, which averaged the monitor current over 1 us windows from
 30 us to 75 us after each selection, gave the same reading in every window
-to 0.01 %. Some readings carry an extra current of about 6.7 nA into monl
-(2.66 % at code 8, 1.34 % at code 16, 0.31 % at code 63), which the pixel's
-own supply pin does not carry, and others carry none. Which rows carry it
-changed with the wait (rows 0, 2 and 13 with the 45 us wait, rows 0, 5 and 7
-with 75 us), so it depends on the timing of the monitor phase and not on the
-row or its code. The fifteen unselected pixels draw less than 1 nA from their
-supply pins in all during every reading of the tt run, so the extra current
-comes from none of the pixel supplies. Its source (the conveyor, or a path
-into the selected pixel's output that bypasses its supply pin) has not been
-found. The monitor bench, which programs its pixel 16 us
-before each selection, does not show it.
+to 0.01 %. Which rows missed changed with the wait (rows 0, 2 and 13 with
+the 45 us wait, rows 0, 5 and 7 with 75 us), so the misses depended on the
+timing of the monitor phase and not on the row or its code.
+
+## Cause
+
+The tt deck of the CI run was rerun by hand with a 0 V ammeter in each
+pixel's monl and col connection and every node saved. In the ten readings
+that carried the extra current, the selected pixel's supply current and its
+monl current agreed within 0.05 nA when averaged up to 50 ns before the end
+of the strobe, or over the 10 us before the strobe, and the monitor current
+agreed with both within 1.2 nA (0.06 %). Only the supply current averaged
+over the whole strobe was 6.1 to 6.9 nA low.
+
+The sequencer raised mon_sel and dropped it on the same clock edge as the
+end of measure. When the monitor switch opens, the pixel's output node
+swings from the monl level back to near vdd, and the storage node moves by
+about 6 mV through the source's gate-drain capacitance. That charge runs
+through the supply pin within nanoseconds. The strobe's end is read where
+measure falls through 0.9 V, and in some readings the first part of the
+select edge had already begun, depending on where ngspice placed its time
+points. About 7 fC of the switching charge then fell inside the 1 us
+average of the supply current, which is 7 nA. The monitor current did not
+move, because the conveyor's output responds far more slowly than the edge.
+The extra current was therefore an error of the reference, not of the
+monitor.
+
+## Fix
+
+The sequencer now drops mon_sel one cycle (100 ns) after measure falls, so
+the whole switching charge lies outside the strobe. This is also what a
+tester needs, because a reading must not include the turn-off of the switch
+that it measures. Each monitor step is one cycle longer (46.3 us), and the
+planted early-measure fault was regenerated against the new source.
+
+## Results after the fix
+
+The bench was rerun at every corner with
+`signoff sim signoff/column.toml testmode --corner X` after the fix
+(schematic column edge, extracted pixel at all sixteen sites). Every
+reading is within 1 % of its pixel's own current, and the row function_test
+is met at every corner. The results are given in the following table.
+
+| Corner | Pixels outside 1 % | Worst error (%) |
+|--------|--------------------|-----------------|
+| tt     | 0                  | 0.090           |
+| ss     | 0                  | -0.059          |
+| ff     | 0                  | -0.174          |
+| sf     | 0                  | -0.364          |
+| fs     | 0                  | -0.067          |
+
+The tt run took 5 min 58 s of wall time with about six other simulations on
+the machine.

@@ -66,6 +66,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || (cat $(@D)/$*.log; echo "no $@"; exit 1)
 
 build/layout/pixel_tile.gds: build/layout/pixel.gds
+$(LAYOUTS): layout/pixel_tracks.tcl
 
 pictures: layout
 	tclsh layout/pictures.tcl

@@ -14,20 +14,11 @@ file delete {*}[glob -nocomplain *.mag]
 
 drc off
 snap internal
-set pitch 25.0
+source [file join $root layout pixel_tracks.tcl]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
-
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
 
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -122,7 +113,6 @@ proc place {instance cell x y} {
 
 # rows of devices: latch NMOS, copier chain, switches and pull-ups
 set row_latch  3.0
-set row_chain 14.6
 set row_switch 18.6
 
 place MWR1   pixel_nfet_w084_l050 17.5  $row_latch
@@ -156,27 +146,11 @@ tap mvpsd mvpsc 20.2 [expr {$row_latch - 1.55}]
 # Column and row lines
 # ---------------------------------------------------------------------------
 
-array set column {
-    monl   {3.6    0.4}
-    col    {6.905  0.4}
-    vcas   {9.65   0.4}
-    vdd    {15.3   0.6}
-    data   {17.105 0.4}
-    vss    {20.2   0.6}
-    data_b {23.295 0.4}
-}
 foreach name [array names column] {
     lassign $column($name) x width
     vertical metal2 $x 0 $pitch $width
 }
 
-array set row {
-    prog_gate_b 6.6
-    prog_dummy  7.5
-    prog_col_b  8.4
-    write       9.3
-    mon_sel_b   10.2
-}
 foreach name [array names row] {
     horizontal metal3 $row($name) 0 $pitch 0.5
 }
@@ -342,7 +316,7 @@ foreach name [array names column] {
 foreach name [array names row] {
     port_label $name metal3 0.5 $row($name)
 }
-port_label led metal1 6.4 [expr {$row_chain - 0.15}]
+port_label led metal1 $led_x $led_y
 
 property FIXED_BBOX "0 0 [internal $pitch] [internal $pitch]"
 select top cell

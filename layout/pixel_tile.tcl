@@ -12,43 +12,14 @@ file delete pixel_tile.mag
 
 drc off
 snap internal
-set pitch 25.0
+source [file join $root layout pixel_tracks.tcl]
 set columns 2
 set rows 4
-
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
 
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
 }
-
-# pixel's own tracks, as drawn in pixel.tcl
-array set column {
-    monl   {3.6    0.4}
-    col    {6.905  0.4}
-    vcas   {9.65   0.4}
-    vdd    {15.3   0.6}
-    data   {17.105 0.4}
-    vss    {20.2   0.6}
-    data_b {23.295 0.4}
-}
-array set row {
-    prog_gate_b 6.6
-    prog_dummy  7.5
-    prog_col_b  8.4
-    write       9.3
-    mon_sel_b   10.2
-}
-set led_x 6.4
-set led_y 14.45
 
 load pixel
 load pixel_tile -silent

@@ -6,9 +6,13 @@ biolux-column: bias and DAC start-up from a cold start
 * ramp in 1 us and one whose supplies ramp in 1 ms. Each DAC output sinks
 * from a bench voltage that ramps with its supply, and that source is the
 * ammeter. The supplies and currents go to startup.data for figures.tcl.
+* The reference is 1 uA with a 0.2 V compliance to its own supply, which
+* ramps with vdd, so that it cannot lift iref above a supply that is not
+* there yet.
 
 .param vlogic=1.8
 .param tfast=1u tslow=1m
+.param reference=1u compliance=0.2
 
 * ---------------------------------------------------------------------------
 * 1 us ramp
@@ -17,7 +21,7 @@ biolux-column: bias and DAC start-up from a cold start
 vsupply_fast vdd_fast 0 pwl(0 0 {tfast} {vdd})
 vlogic_fast vddl_fast 0 pwl(0 0 {tfast} {vlogic})
 vref_fast nref_fast 0 pwl(0 0 {tfast} {vdd})
-iref_fast nref_fast iref_fast 1u
+biref_fast nref_fast iref_fast i={reference}*tanh(max(v(nref_fast)-v(iref_fast), 0)/{compliance})
 
 * code 63, high with the logic supply
 vcode_fast ncode_fast 0 pwl(0 0 {tfast} {vlogic})
@@ -43,7 +47,7 @@ vrep_fast rep_fast 0 pwl(0 0 {tfast} {0.6*vdd})
 vsupply_slow vdd_slow 0 pwl(0 0 {tslow} {vdd})
 vlogic_slow vddl_slow 0 pwl(0 0 {tslow} {vlogic})
 vref_slow nref_slow 0 pwl(0 0 {tslow} {vdd})
-iref_slow nref_slow iref_slow 1u
+biref_slow nref_slow iref_slow i={reference}*tanh(max(v(nref_slow)-v(iref_slow), 0)/{compliance})
 
 vcode_slow ncode_slow 0 pwl(0 0 {tslow} {vlogic})
 rcode0_slow ncode_slow code0_slow 1k

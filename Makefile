@@ -14,7 +14,7 @@ CONFIG   := signoff/column.toml
 TILE     := signoff/pixel_tile.toml
 SHELL    := /bin/bash
 
-.PHONY: all netlists logic layout pictures column edges test own-tests signoff pending crossings clean
+.PHONY: all netlists logic layout pictures column edges wells test own-tests signoff pending crossings clean
 
 all: netlists logic
 
@@ -85,6 +85,16 @@ column: netlists layout
 
 edges: netlists layout
 	tclsh benches/edges.tcl
+
+# ---------------------------------------------------------------------------
+# Isolated-well junctions, outside CI
+# ---------------------------------------------------------------------------
+# Copier, monitor, settling and start-up at the five corners, as signoff runs
+# them and again with the planned p-well and deep n-well junctions on the
+# kit's ngspice cards, three runs at a time.
+
+wells: netlists layout
+	tclsh wells/wells.tcl
 
 # ---------------------------------------------------------------------------
 # Tests: own tests, then both sign-offs whole, then the open items

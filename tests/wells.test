@@ -77,7 +77,7 @@ test wells-models-no-cells "a deck that includes no cells is an error" -body {
 
 test wells-figures-known "figures in the order printed" -body {
     wells::read_figures [wells::read_file [file join $cases wells_figures.txt]]
-} -result {{error_pct -0.0567729} {error_pct -0.0266217} {worst_error_pct -0.0756517}}
+} -result {{error_pct -0.0567729} {error_pct -0.0266217} {vsd_display_code8_vf3.0_v 0.708285} {worst_error_pct -0.0756517}}
 
 test wells-figures-garbled "a garbled figure is an error" -body {
     wells::read_figures [wells::read_file [file join $cases wells_figures_garbled.txt]]

@@ -153,7 +153,7 @@ proc wells::write_netlists {} {
 proc wells::read_figures {text} {
     set figures {}
     foreach line [split [string trim $text] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
+        if {![regexp {^([\w.]+) = (\S+)$} $line -> name value]
             || ![string is double -strict $value]} {
             error "unparsed figure line '$line'"
         }
@@ -274,7 +274,7 @@ proc wells::all {} {
     }
 
     # table of every run, failures too
-    puts [format "%-8s %-6s %-24s %14s %14s %14s" Bench Corner Figure Without With Difference]
+    puts [format "%-8s %-6s %-28s %14s %14s %14s" Bench Corner Figure Without With Difference]
     foreach bench $benches {
         foreach corner $corners {
             set path [file join $folder runs ${bench}_$corner.txt]
@@ -284,7 +284,7 @@ proc wells::all {} {
             }
             foreach line [split [string trim [read_file $path]] \n] {
                 lassign [split $line \t] - - name before after difference
-                puts [format "%-8s %-6s %-24s %14.6g %14.6g %14.3g" $bench $corner $name $before $after $difference]
+                puts [format "%-8s %-6s %-28s %14.6g %14.6g %14.3g" $bench $corner $name $before $after $difference]
             }
         }
     }

@@ -40,16 +40,25 @@ time").
 ## Start-up figures
 
 The start-up bench gives the following figures, from the schematic, with
-`signoff sim signoff/column.toml startup --corner tt,ss,ff,sf,fs`. The 1 ms
-ramp settles within 0.5 % before the ramp has ended at every corner.
+`signoff sim signoff/column.toml startup --corner tt,ss,ff,sf,fs`. Its
+reference is 1 uA with a 0.2 V compliance to its own supply, which ramps
+with vdd. The 1 ms ramp settles within 0.5 % before the ramp has ended at
+every corner.
 
 | Corner | Settling, 1 us ramp (us) | Settling, 1 ms ramp (us) | Peak, 1 us ramp (uA) | Peak, 1 ms ramp (uA) |
 |--------|--------------------------|--------------------------|----------------------|----------------------|
-| tt     | 38.9                     | 0                        | 128.8                | 8.58                 |
-| ss     | 43.2                     | 0                        | 118.1                | 5.59                 |
-| ff     | 31.5                     | 0                        | 112.8                | 10.8                 |
-| sf     | 30.2                     | 0                        | 86.9                 | 16.1                 |
-| fs     | 44.4                     | 0                        | 150.3                | 1.96                 |
+| tt     | 39.2                     | 0                        | 128.5                | 1.97                 |
+| ss     | 43.2                     | 0                        | 118.1                | 1.97                 |
+| ff     | 31.4                     | 0                        | 113.0                | 2.91                 |
+| sf     | 30.3                     | 0                        | 87.0                 | 9.04                 |
+| fs     | 44.6                     | 0                        | 150.0                | 1.96                 |
+
+The bench first fed iref from an ideal 1 uA source, which lifted iref
+above a supply of a few tens of mV. The same command then gave 38.9 (tt),
+43.2 (ss), 31.5 (ff), 30.2 (sf) and 44.4 us (fs) for the 1 us ramp, and a
+1 ms ramp peak of 8.58, 5.59, 10.8, 16.1 and 1.96 uA. Note
+"Isolated-well junctions of the DAC and bias cascodes" (section 4) gives
+the reason for the change.
 
 ## Figures before and after
 

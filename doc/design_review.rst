@@ -205,16 +205,19 @@ was eased.
        with their leakage at 70 C and their capacitance on the steering
        nodes.
      - low
-     - Not repaired yet. With the junctions drawn as the kit's p-well to
-       deep n-well and deep n-well to substrate diodes, every transient
+     - Not in the schematics. With the junctions drawn as the kit's p-well
+       to deep n-well and deep n-well to substrate diodes, every transient
        bench stopped within 13 ns, because the combined library's cards
-       scale a tiny series resistance by the area. Reruns with the kit's
-       ngspice cards moved the copier errors by less than 0.001 % and the
-       monitor errors by 0.001 %, but the start-up bench did not converge.
-       The bodies stay on their sources, and the item stands in
-       signoff/pending.
-     - design note "Isolated-well junctions of the DAC and bias cascodes"
-       (runs outside the sign-off)
+       scale a tiny series resistance by the area. Reruns of the copier,
+       monitor, settling and start-up benches at every corner with the
+       kit's ngspice cards moved the copier errors by at most 0.01 %, the
+       monitor errors by at most 0.001 % and the code 8 settling error by
+       up to 0.29 %, all within their rows. The start-up bench converged
+       once its reference got a compliance to its own supply. The bodies
+       stay on their sources, and the item stands in signoff/pending as a
+       tool row.
+     - `make wells`, outside CI; design note "Isolated-well junctions of
+       the DAC and bias cascodes"
    * - L4
      - A design note gave the first row slot at 5 us, while the benches
        started at 30 us.

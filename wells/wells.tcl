@@ -225,7 +225,7 @@ proc wells::one {bench corner} {
 
     set ::env(SPICE_USERINIT_DIR) [file normalize [file join $out spice]]
     set status [catch {exec sh -c "cd $run && ngspice -b run.sp >run.log 2>&1"}]
-    set messages [regexp -all -inline -line {^.*(?:Timestep too small|aborted|Error|error:).*$} \
+    set messages [regexp -all -inline -line {^.*(?:Timestep too small|aborted|Error|error:|failed!).*$} \
         [read_file [file join $run run.log]]]
     if {$status || [llength $messages]} {
         fail "$bench $corner: ngspice failed with the junctions: [lindex $messages 0] (see $run/run.log)"

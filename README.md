@@ -84,6 +84,13 @@ passives taken to opposite ends, outside CI), written to doc/crossings.md:
 
     make crossings
 
+The copier, monitor, settling and start-up benches at every corner with and
+without the isolated-well junctions of the DAC and bias on the kit's ngspice
+cards (outside CI, three runs at a time, recorded in the design note
+"Isolated-well junctions of the DAC and bias cascodes"):
+
+    make wells
+
 The real-number model's prediction at code 32 and its DAC linearity, from a
 parameter file of block figures (document "Real-number model of the
 column"):
@@ -199,4 +206,5 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |
+| wells/ | script of the runs with the isolated-well junctions and its one-junction decks, outside CI |
 | doc/ | datasheet, design review, design notes, the model and sequencer documents, the edge-time and crossing tables, layout pictures |

@@ -65,12 +65,12 @@ Every row that each bench prints is listed in the following table, failures too.
 | conveyor_loop | ss_rc_low | regulated-cascode loop of the monitor conveyor on the loaded monitor line | at least 60 | 88.943 | deg | met on the schematic |
 | conveyor_loop | sf_cold_high | regulated-cascode loop of the monitor conveyor on the loaded monitor line | at least 60 | 89.106 | deg | met on the schematic |
 | conveyor_loop | fs_hot_low | regulated-cascode loop of the monitor conveyor on the loaded monitor line | at least 60 | 89.141 | deg | met on the schematic |
-| startup | ff_hot_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 31.598 | us | met on the schematic |
-| startup | ss_cold_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 43.005 | us | met on the schematic |
-| startup | ff_rc_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 35.363 | us | met on the schematic |
-| startup | ss_rc_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 42.052 | us | met on the schematic |
-| startup | sf_cold_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 37.423 | us | met on the schematic |
-| startup | fs_hot_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 36.88 | us | met on the schematic |
+| startup | ff_hot_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 31.633 | us | met on the schematic |
+| startup | ss_cold_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 43.417 | us | met on the schematic |
+| startup | ff_rc_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 34.303 | us | met on the schematic |
+| startup | ss_rc_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 42.084 | us | met on the schematic |
+| startup | sf_cold_high | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 37.093 | us | met on the schematic |
+| startup | fs_hot_low | from the end of the supply ramp (1 us and 1 ms ramps, the worse) until the DAC current at code 63 stays within 0.5 % of its settled value | at most 100 | 39.014 | us | met on the schematic |
 | column | ff_hot_low | mean LED current of the 16 pixels at code 32, all enabled | at least 0.95, at most 1.05 | 0.99775 | uA | met on the schematic |
 | column | ff_hot_low | pixel states that differ from the written PWM bit-planes | at most 0 | 0 | pixels | met on the schematic |
 | column | ff_hot_low | column supply current in display mode, LED currents excluded | at most 40 | 11.191 | uA | met on the schematic |

@@ -12,9 +12,11 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/pixel.gds build/layout/pixel_tile.gds
 CONFIG   := signoff/column.toml
 TILE     := signoff/pixel_tile.toml
+CURVES   := curves/column_curves.toml
+JOBS     ?= 3
 SHELL    := /bin/bash
 
-.PHONY: all netlists logic layout pictures column edges test own-tests signoff pending crossings clean
+.PHONY: all netlists logic layout pictures column edges curves $(CURVE_PARTS:%=curves-%) mismatch noise plots test own-tests signoff pending crossings clean
 
 all: netlists logic
 
@@ -85,6 +87,64 @@ column: netlists layout
 
 edges: netlists layout
 	tclsh benches/edges.tcl
+
+# ---------------------------------------------------------------------------
+# Datasheet curves, mismatch and noise, outside CI
+# ---------------------------------------------------------------------------
+# Each sweep leaves its runs under build/curves/NAME and a small table in
+# build/curves/NAME.txt, from which `make plots` draws doc/images/. At most
+# JOBS runs go side by side, one ngspice thread each.
+
+CODES       := 2,4,8,12,16,24,32,40,48,56,63
+NOISE_CODES := 8,16,32,48,63
+CORNERS     := tt,ss,ff
+SAMPLES     := 30
+OPTIONS     := --samples 0 -j $(JOBS)
+CURVE_PARTS := copier vf held monitor linearity
+
+curves: $(CURVE_PARTS:%=curves-%)
+
+curves-copier: netlists layout
+	rm -rf build/curves/copier
+	signoff sim $(CURVES) copier_code --corner $(CORNERS) --at code=$(CODES) $(OPTIONS) --out build/curves/copier
+	tclsh benches/curves.tcl copier build/curves/copier/spec/copier_code build/curves/copier.txt
+
+curves-vf: netlists layout
+	rm -rf build/curves/vf
+	signoff sim $(CURVES) vf_sweep --corner $(CORNERS) $(OPTIONS) --out build/curves/vf
+	tclsh benches/curves.tcl vf build/curves/vf/spec/vf_sweep build/curves/vf.txt
+
+curves-held: netlists layout
+	rm -rf build/curves/droop
+	signoff sim $(CONFIG) droop --corner $(CORNERS) $(OPTIONS) --out build/curves/droop
+	tclsh benches/curves.tcl held build/curves/droop/spec/droop build/curves/held.txt
+
+curves-monitor: netlists layout
+	rm -rf build/curves/monitor
+	signoff sim $(CONFIG) monitor --corner tt $(OPTIONS) --out build/curves/monitor
+	tclsh benches/curves.tcl monitor build/curves/monitor/spec/monitor build/curves/monitor.txt
+
+curves-linearity: netlists layout
+	rm -rf build/curves/model
+	signoff sim $(CONFIG) model --corner tt $(OPTIONS) --out build/curves/model
+	tclsh model/run_linearity.tcl build/curves/model/spec/model/tt/parameters.txt build/curves/linearity.txt
+
+# The spread at code 32 over 30 fixed-seed samples at tt (seeds 1 to 30).
+
+mismatch: netlists layout
+	rm -rf build/curves/mismatch
+	signoff sim $(CONFIG) column --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/curves/mismatch
+	tclsh benches/curves.tcl mismatch build/curves/mismatch/spec/column build/curves/mismatch.txt $(SAMPLES)
+
+# Noise below one frame (60 Hz) is left out of the sampled error.
+
+noise: netlists layout
+	rm -rf build/curves/noise
+	signoff sim $(CURVES) noise --corner $(CORNERS) --at code=$(NOISE_CODES) $(OPTIONS) --out build/curves/noise
+	tclsh benches/curves.tcl noise build/curves/noise/spec/noise build/curves/noise.txt 60 10e9
+
+plots:
+	tclsh doc/plots.tcl
 
 # ---------------------------------------------------------------------------
 # Tests: own tests, then both sign-offs whole, then the open items

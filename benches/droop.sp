@@ -67,4 +67,8 @@ echo "droop 1 $&a_start $&a_end" >> measured.txt
 meas tran b_start avg i(vled_b) from=220u to=230u
 meas tran b_end avg i(vled_b) from=16.92m to=16.93m
 echo "droop 2 $&b_start $&b_end" >> measured.txt
+
+* held current of pixel a for the datasheet's plot, after the rows
+linearize i(vled_a)
+wrdata held.data i(vled_a)
 .endc

@@ -97,7 +97,8 @@ edges: netlists layout
 
 CODES       := 2,4,8,12,16,24,32,40,48,56,63
 NOISE_CODES := 8,16,32,48,63
-CORNERS     := tt,ss,ff
+COMMA       := ,
+CORNERS     := tt,ss,ff,sf,fs
 SAMPLES     := 30
 OPTIONS     := --samples 0 -j $(JOBS)
 CURVE_PARTS := copier vf held monitor linearity
@@ -121,13 +122,16 @@ curves-held: netlists layout
 
 curves-monitor: netlists layout
 	rm -rf build/curves/monitor
-	signoff sim $(CONFIG) monitor --corner tt $(OPTIONS) --out build/curves/monitor
+	signoff sim $(CONFIG) monitor --corner $(CORNERS) $(OPTIONS) --out build/curves/monitor
 	tclsh benches/curves.tcl monitor build/curves/monitor/spec/monitor build/curves/monitor.txt
 
 curves-linearity: netlists layout
-	rm -rf build/curves/model
-	signoff sim $(CONFIG) model --corner tt $(OPTIONS) --out build/curves/model
-	tclsh model/run_linearity.tcl build/curves/model/spec/model/tt/parameters.txt build/curves/linearity.txt
+	rm -rf build/curves/model build/curves/linearity_*.txt
+	signoff sim $(CONFIG) model --corner $(CORNERS) $(OPTIONS) --out build/curves/model
+	for corner in $(subst $(COMMA), ,$(CORNERS)); do \
+	    tclsh model/run_linearity.tcl build/curves/model/spec/model/$$corner/parameters.txt \
+	        build/curves/linearity_$$corner.txt || exit 1; \
+	done
 
 # The spread at code 32 over 30 fixed-seed samples at tt (seeds 1 to 30).
 

@@ -7,14 +7,14 @@
 # with gnuplot into doc/images. Every curve but the DAC linearity comes from
 # the extracted pixel with the column edge's schematics (signoff sim at the
 # corners named on the plot); the DAC linearity comes from the real-number
-# model with the bit weights of the model bench at tt.
+# model with the bit weights that the model bench measured at each corner.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 namespace eval plots {
-    variable colours {tt "#1f4e9c" ss "#b03a2e" ff "#2e8b57"}
-    variable size    "640,400"
+    variable colours {tt "#1f4e9c" ss "#b03a2e" ff "#2e8b57" sf "#d68910" fs "#7d3c98"}
+    variable width   640
 }
 
 # ---------------------------------------------------------------------------
@@ -86,10 +86,10 @@ proc plots::gnuplot_ready {} {
     }
 }
 
-proc plots::draw {path script} {
-    variable size
+proc plots::draw {path script {height 400}} {
+    variable width
     set header [list \
-        "set terminal pngcairo size $size font 'DejaVu Sans,10'" \
+        "set terminal pngcairo size $width,$height font 'DejaVu Sans,10'" \
         "set output '$path'" \
         "set grid lc rgb '#d0d0d0'" \
         "set key top right"]
@@ -143,58 +143,82 @@ proc plots::held {curves images} {
     set plot [string map {"with linespoints pt 7 ps 0.6" "with lines lw 1.5"} $plot]
     draw [file join $images held_frame.png] [join [list $blocks \
         "set title 'LED current over a held frame, code 32, 70 C (extracted pixel, make curves-held)'" \
-        "set xlabel 'time after the gate is sampled (ms)'" "set ylabel 'change from 0.14 ms (%)'" \
+        "set xlabel 'time in the droop bench (ms), gate sampled at 0.12 ms'" "set ylabel 'change from 0.14 ms (%)'" \
         "set key bottom left" $plot] \n]
 }
 
+# vtest 3.0 V as one line a corner, the other vtest values as points
 proc plots::monitor {curves images} {
+    variable colours
     set rows [read_table [file join $curves monitor.txt] 4]
-    set sets {}
-    foreach vtest [lsort -unique -real [lmap row $rows {lindex $row 2}]] {
-        set chosen [lmap row $rows {
-            if {[lindex $row 2] != $vtest} continue
-            list [lindex $row 0] [lindex $row 1] [lindex $row 3]
-        }]
-        dict set sets $vtest $chosen
-    }
     set corners [corners $rows]
-    if {[llength $corners] != 1} {
-        error "the monitor plot takes one corner, found $corners"
-    }
-    set corner [lindex $corners 0]
     set blocks {}
     set lines {}
-    set styles {"pt 7 ps 0.8 lc rgb '#1f4e9c'" "pt 5 ps 0.8 lc rgb '#b03a2e'" "pt 9 ps 0.9 lc rgb '#2e8b57'"}
-    set index 0
-    dict for {vtest chosen} $sets {
-        set name monitor_[string map {. _} $vtest]
-        lappend blocks [block $name $chosen $corner 1 2]
-        lappend lines "\$$name using 1:2 with linespoints [lindex $styles [expr {$index % 3}]] title 'vtest $vtest V'"
-        incr index
+    foreach corner $corners {
+        set chosen [lmap row $rows {
+            if {[lindex $row 2] != 3.0} continue
+            list [lindex $row 0] [lindex $row 1] [lindex $row 3]
+        }]
+        lappend blocks [block monitor_$corner $chosen $corner 1 2]
+        set colour [expr {[dict exists $colours $corner] ? [dict get $colours $corner] : "black"}]
+        lappend lines "\$monitor_$corner using 1:2 with linespoints pt 7 ps 0.6 lc rgb '$colour' title '$corner, vtest 3.0 V'"
     }
+    foreach vtest {2.5 3.5} symbol {6 8} {
+        set name monitor_[string map {. _} $vtest]
+        set points [list "\$$name << EOD"]
+        foreach row $rows {
+            if {[lindex $row 2] == $vtest} {
+                lappend points "[lindex $row 1] [lindex $row 3]"
+            }
+        }
+        if {[llength $points] == 1} {
+            continue
+        }
+        lappend points EOD
+        lappend blocks [join $points \n]
+        lappend lines "\$$name using 1:2 with points pt $symbol ps 1.0 lc rgb 'black' title 'vtest $vtest V'"
+    }
+    set corner_names [join $corners ", "]
     draw [file join $images monitor_error.png] [join [list [join $blocks \n] \
-        "set title 'Monitor reading error against code, $corner, 70 C (extracted pixel, make curves-monitor)'" \
+        "set title 'Monitor error against code, 70 C (extracted pixel, make curves-monitor)'" \
         "set xlabel 'DAC code of the selected pixel'" "set ylabel 'mon against pixel current (%)'" \
-        "set xrange \[0:64\]" "set key bottom left" "plot [join $lines {, }]"] \n]
+        "set xrange \[0:64\]" "set key below horizontal" "plot [join $lines {, }]"] \n]
 }
 
+# linearity_CORNER.txt of each corner: INL above, DNL below
 proc plots::linearity {curves images} {
-    set rows [read_table [file join $curves linearity.txt] 4]
-    set inl [list {$inl << EOD}]
-    set dnl [list {$dnl << EOD}]
-    foreach row $rows {
-        lassign $row code current integral differential
-        lappend inl "$code $integral"
-        if {$differential ne "-"} {
-            lappend dnl "$code $differential"
-        }
+    variable colours
+    set paths [lsort [glob -nocomplain -directory $curves linearity_*.txt]]
+    if {![llength $paths]} {
+        error "no linearity table in $curves (run make curves-linearity first)"
     }
-    lappend inl EOD
-    lappend dnl EOD
-    draw [file join $images dac_linearity.png] [join [list [join $inl \n] [join $dnl \n] \
-        "set title 'DAC INL and DNL, tt bit weights (model, make curves-linearity)'" \
-        "set xlabel 'DAC code'" "set ylabel 'LSB'" "set xrange \[0:64\]" \
-        "plot \$inl using 1:2 with steps lw 1.5 lc rgb '#1f4e9c' title 'INL (end points)', \$dnl using 1:2 with impulses lw 2 lc rgb '#b03a2e' title 'DNL'"] \n]
+    set blocks {}
+    set inl {}
+    set dnl {}
+    foreach path $paths {
+        regexp {linearity_([a-z]+)\.txt$} $path -> corner
+        set colour [expr {[dict exists $colours $corner] ? [dict get $colours $corner] : "black"}]
+        set integral [list "\$inl_$corner << EOD"]
+        set differential [list "\$dnl_$corner << EOD"]
+        foreach row [read_table $path 4] {
+            lassign $row code current value step
+            lappend integral "$code $value"
+            if {$step ne "-"} {
+                lappend differential "$code $step"
+            }
+        }
+        lappend integral EOD
+        lappend differential EOD
+        lappend blocks [join $integral \n] [join $differential \n]
+        lappend inl "\$inl_$corner using 1:2 with steps lw 1.2 lc rgb '$colour' title '$corner'"
+        lappend dnl "\$dnl_$corner using 1:2 with points pt 7 ps 0.5 lc rgb '$colour' title '$corner'"
+    }
+    draw [file join $images dac_linearity.png] [join [list [join $blocks \n] \
+        "set multiplot layout 2,1 title 'DAC INL and DNL from the measured bit weights (model, make curves-linearity)'" \
+        "set xrange \[0:64\]" "set key outside right" "set ylabel 'INL (LSB)'" "unset xlabel" \
+        "plot [join $inl {, }]" \
+        "set xlabel 'DAC code'" "set ylabel 'DNL (LSB)'" \
+        "plot [join $dnl {, }]" "unset multiplot"] \n] 520
 }
 
 # ---------------------------------------------------------------------------
@@ -211,8 +235,11 @@ if {[info exists argv0] && [file tail $argv0] eq "plots.tcl"} {
         set images [lindex $argv 1]
     }
     if {[catch {
-        foreach {table columns} {copier.txt 3 vf.txt 4 held.txt 3 monitor.txt 4 linearity.txt 4} {
+        foreach {table columns} {copier.txt 3 vf.txt 4 held.txt 3 monitor.txt 4} {
             plots::read_table [file join $curves $table] $columns
+        }
+        if {![llength [glob -nocomplain -directory $curves linearity_*.txt]]} {
+            error "no linearity table in $curves (run make curves-linearity first)"
         }
         plots::gnuplot_ready
         file mkdir $images

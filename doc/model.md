@@ -149,6 +149,10 @@ compile or run. The figures are listed in the following table.
 | model_inl_lsb | INL of largest magnitude over the 64 codes, end-point fit, with its sign |
 | model_dnl_lsb | DNL of largest magnitude over codes 1 to 63, with its sign |
 
+`tclsh model/run_linearity.tcl PARAMETER_FILE OUTPUT` compiles the model
+with model/linearity.sv instead and writes the DAC current, INL and DNL at
+every code to OUTPUT, on the same definitions, for the datasheet's plot.
+
 Both linearity figures are in LSB of the model's full scale divided by 63.
 The end-point INL of a binary-weighted DAC is odd about mid-code, so its
 largest magnitude always occurs twice with opposite signs, and the figure

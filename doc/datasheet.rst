@@ -7,11 +7,12 @@ biolux-column datasheet
 
 Every figure below comes from the CI run of 2026-12-22 (`bash .ci/run` in a
 fresh clone, `signoff run signoff/column.toml` and
-`signoff run signoff/pixel_tile.toml`), unless a table names another run.
-Each table says whether its figures come from the extracted pixel, the
-schematic or the real-number model. The plots of the main curves, the
-30-sample mismatch run and the programming-noise estimate from .noise are
-not made yet, and stand in signoff/pending.
+`signoff run signoff/pixel_tile.toml`), unless a table or plot names another
+run. The plots, the 30-sample mismatch run and the programming-noise
+estimate come from runs outside CI on the same design, made on 2026-12-22
+by `make curves`, `make mismatch` and `make noise` and drawn by
+`make plots`. Each table and plot says whether its figures come from the
+extracted pixel, the schematic or the real-number model.
 
 1. Description
 --------------
@@ -27,7 +28,8 @@ needed. A one-bit latch in the pixel switches the LED for binary-coded PWM.
 Features:
 
 - LED current 31.25 nA to 1.97 uA in 64 steps, set by the DAC code
-- spread over the column at code 32 of 0.13 % (3 sigma), untrimmed
+- spread over the column at code 32 of 0.14 % (3 sigma, 30 mismatch
+  samples), untrimmed, and programming noise of 0.065 % rms at code 32
 - copier error within 0.7 % at codes 8 and 63 over the five corners
 - droop under 0.3 % over a 16.7 ms frame at 70 C
 - 15 us row slot, 100 us power-up time
@@ -136,6 +138,66 @@ The tile of 2 by 4 extracted pixels gives a copier error at code 8 of 0.34 %
 (ss), 0.54 % (tt) and 0.85 % (ff) for a pixel programmed between two
 neighbours at code 63 (`signoff run signoff/pixel_tile.toml`).
 
+The spread over 30 mismatch samples and the programming noise, from runs
+outside CI (section 10), are given in the following table. Both come from
+the extracted pixel with the column edge from its schematics, at tt. The
+noise is an estimate from .noise.
+
+=================================================== ======== ====== ================
+Parameter                                           Typ      Unit   Run
+=================================================== ======== ====== ================
+spread at code 32, pooled 3 sigma of 30 samples     0.14     %      `make mismatch`
+programming noise, code 8                           0.111    % rms  `make noise`
+programming noise, code 32                          0.065    % rms  `make noise`
+programming noise, code 63                          0.048    % rms  `make noise`
+=================================================== ======== ====== ================
+
+The copier error against the DAC code is plotted below at the five corners,
+with the LED at vf = 3.0 V (extracted pixel, `make curves-copier`, eleven
+codes from 2 to 63 at each corner). The error falls as the code rises,
+because the residual channel charge moves the held gate by a fixed voltage,
+which costs gm/I of the current, and gm/I falls as the current rises. The
+copier row takes the worst of three forward voltages (2.5, 3.0 and 3.5 V) in
+a bench that programs codes 8 and 63 in turn, and its figures are 0.12 to
+0.24 % larger in magnitude than the curve's at those codes.
+
+.. image:: images/copier_error.png
+
+The LED current at code 32 against the LED's forward voltage is plotted
+below as the change from its value at 2.5 V (extracted pixel,
+`make curves-vf`, one pixel programmed once and the forward voltage raised
+in steps of 0.1 V). The current falls almost linearly, by 0.124 % at ss and
+at most 0.132 % (ff) at any corner between 2.5 and 3.5 V.
+
+.. image:: images/led_vf.png
+
+The current of a pixel held at code 32 over one frame at 70 C is plotted
+below, from the waveform that the droop bench writes for the pixel that
+drives its LED throughout (extracted pixel, `make curves-held`, 10 us
+averages every 0.1 ms). It falls almost linearly, by 0.17 % (ss) to
+0.23 % (ff) by the end of the frame. The droop row's figures are larger,
+because they also take the pixel whose LED is off while it holds. The short
+excursion near 0.2 ms coincides with the latch writes of the bench's second
+pixel at 0.21 and 0.24 ms.
+
+.. image:: images/held_frame.png
+
+The runs behind the plots and the figures outside CI are listed in the
+following table, with their run times at the job count given, on this
+machine while other runs shared it (one ngspice thread a run).
+
+================ ===================================================== ==== ===========
+Target           Runs                                                  Jobs Time
+================ ===================================================== ==== ===========
+curves-copier    copier error at 11 codes, five corners (55 runs)      1    13 min 11 s
+curves-vf        LED current at 11 forward voltages, five corners      1    1 min 35 s
+curves-held      droop bench, five corners                             1    1 min 4 s
+curves-monitor   monitor bench, five corners (16 pixels a run)         3    11 min 1 s
+curves-linearity model bench, five corners, then the model's linearity 3    4 min 39 s
+mismatch         column bench at tt, nominal run and 30 samples        2    46 min 39 s
+noise            noise bench at 5 codes, five corners (25 runs)        1    26 s
+================ ===================================================== ==== ===========
+
 6. Timing requirements
 ----------------------
 
@@ -180,6 +242,13 @@ pixels a corner (2 at sf) more than 1 % off their own current, so test mode
 through the sequencer is not yet met. The monitor bench, which selects each
 point from its own row drivers, reads within 0.37 % at every corner.
 
+The monitor bench's reading error against the selected pixel's code is
+plotted below at the five corners and 70 C (extracted pixel,
+`make curves-monitor`). Lines join the points at vtest = 3.0 V, and the
+points at 2.5 V and 3.5 V are drawn alone.
+
+.. image:: images/monitor_error.png
+
 8. Model
 --------
 
@@ -199,6 +268,16 @@ sf                       -0.008              -2 to 2       0.152     -0.242
 fs                       0.080               -2 to 2       -0.167    0.264
 ====== ================= =================== ============= ========= =========
 
+The model's DAC INL and DNL over the 64 codes are plotted below at the five
+corners, from the bit weights that the model bench measured at each corner
+(`make curves-linearity`, which runs the model bench and then the model's
+linearity testbench on each corner's parameter file). The largest INL and
+DNL magnitudes equal the table's at every corner, within 0.17 LSB and
+0.27 LSB (fs). The largest DNL step is at code 32, where bit 5 takes over
+from bits 0 to 4.
+
+.. image:: images/dac_linearity.png
+
 9. Layout
 ---------
 
@@ -213,11 +292,94 @@ KLayout deck or in Magic's full rules, and matches its schematic in LVS.
 10. Noise on the storage capacitor
 ----------------------------------
 
-Sampling the gate on 242 fF leaves a kT/C noise of 131 uV rms at 27 C. With
-a gm/I of about 7 /V at code 8 that is about 0.09 % rms of the LED current,
-and less at higher codes. This is an estimate from kT/C alone. ngspice has
-no periodic noise analysis and its devices are silent in transient, and the
-programming noise from a .noise run has not been estimated yet.
+Sampling the gate on 242 fF leaves a kT/C noise of 130.8 uV rms at 27 C.
+The source's gm/I, taken from the noise run below, is 7.9 /V at code 8,
+3.7 /V at code 32 and 2.3 /V at code 63 (tt), so kT/C alone costs 0.103 %,
+0.048 % and 0.030 % rms of the LED current.
+
+The programming noise is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The noise
+bench holds the pixel in the DAC-only phase of its row, with the gate and
+column switches on, the source diode-connected through col, the precharge
+buffer off and the DAC sinking the code current, and computes the noise
+density at the gate node from 1 Hz to 10 GHz. That density is integrated
+from 60 Hz upwards, and its rms value is taken as the voltage held on the
+gate when the gate switch opens. The voltage is converted to a current error
+with the gate impedance of the diode-connected source (1/gm) from an .ac run
+at the same operating point. The estimate assumes that the switch opens
+fast against the node's bandwidth (about 230 kHz at code 8), so that the
+held voltage carries the whole variance of the programming phase, and that
+noise slower than one frame is a drift rather than a sampling error. The
+randomness of the switch's channel charge is left out. Note that the DAC's
+steering switches are fully-on nfet_g5v0d10v5 devices, to which the kit
+gives negative thermal noise. Each sits under a cascode and above a long
+sink, which keeps its share of the gate noise small, but that share was not
+computed apart.
+
+The estimate is given in the following table, from `make noise` on
+2026-12-22 (extracted pixel, column edge from its schematics, 25 runs of
+the noise bench, ss at 0 C, ff and sf at 70 C, tt at 27 C, fs at 0 C).
+The integral from 1 Hz, which ngspice's own total gives, is at most 0.7 uV
+higher.
+
+==== ====== ======== =========== ============= ===================
+Code Corner DAC (nA) 1/gm (kOhm) Gate (uV rms) LED current (% rms)
+==== ====== ======== =========== ============= ===================
+8    tt     250.2    507.4       140.3         0.111
+8    ss     249.4    501.9       130.7         0.104
+8    ff     250.8    522.8       154.1         0.117
+8    sf     251.5    542.4       149.0         0.109
+8    fs     248.6    482.4       134.4         0.112
+16   tt     500.3    365.2       153.7         0.084
+16   ss     499.8    360.5       144.7         0.080
+16   ff     500.8    376.2       167.0         0.089
+16   sf     501.1    392.8       162.9         0.083
+16   fs     499.3    344.8       147.4         0.086
+32   tt     1000.4   270.8       174.9         0.065
+32   ss     1000.3   265.3       166.1         0.063
+32   ff     1000.6   282.0       188.2         0.067
+32   sf     1000.5   294.6       185.4         0.063
+32   fs     1000.5   253.7       167.7         0.066
+48   tt     1500.7   231.9       193.0         0.055
+48   ss     1500.1   227.4       184.4         0.054
+48   ff     1501.2   242.2       206.3         0.057
+48   sf     1501.5   253.5       204.7         0.054
+48   fs     1499.6   216.5       184.9         0.057
+63   tt     1969.7   223.3       213.0         0.048
+63   ss     1965.7   220.9       205.2         0.047
+63   ff     1972.9   231.2       225.8         0.050
+63   sf     1976.7   245.0       226.4         0.047
+63   fs     1961.2   207.1       203.2         0.050
+==== ====== ======== =========== ============= ===================
+
+The programming noise changes from frame to frame, since every row is
+programmed again each frame, and it is independent from pixel to pixel. At
+code 32 its 0.065 % rms (0.19 % at 3 sigma) is larger than the mismatch
+spread below, which comes from transient runs without noise. Added as a
+root sum of squares, the two give 0.24 % (3 sigma) at tt, against the
+specification's 3 % and the stretch of 1.5 %.
+
+The spread of the sixteen LED currents at code 32 was taken from a
+30-sample mismatch run of the column bench at tt, with the extracted pixel at
+every site and the column edge from its schematics (`make mismatch`, which
+runs `signoff sim signoff/column.toml column --corner tt --samples 30`,
+seeds 1 to 30, on 2026-12-22). The results are given in the following
+table.
+
+=============================================== ========== ====
+Figure                                          Value      Unit
+=============================================== ========== ====
+pooled relative variance, 30 samples            0.0022     %^2
+spread, pooled 3 sigma                          0.14       %
+largest relative variance of one sample         0.0039     %^2
+=============================================== ========== ====
+
+The pooled 3 sigma of 0.14 % (from 0.002161 %^2, which equals signoff's own
+mean of the 30 samples) meets the specification's 3 % and the stretch of
+1.5 %. The worst sample (seed 19) alone would give 0.19 %, and the CI run's
+10 samples gave 0.13 %. Without mismatch the same bench gives 0.0016 %^2
+(0.12 % at 3 sigma), so most of the spread does not come from mismatch. The
+run took 46 min 39 s with two runs side by side.
 
 11. Known limits
 ----------------
@@ -228,6 +390,10 @@ programming noise from a .noise run has not been estimated yet.
   every transient run. Runs with the kit's ngspice cards moved the copier and
   monitor errors by under 0.001 %.
 - The column edge has no layout, so every figure uses its schematics.
+- The programming noise is an estimate from .noise at the operating point
+  of the programming phase, not a simulation of the clocked copier
+  (section 10), and the spread from transient mismatch runs carries no
+  noise.
 - A 16-pixel run with the extracted pixel took 3 min 31 s (column bench) and
   6 min 23 s (monitor bench, on a loaded machine) on one core, over the
   plan's 3 minutes a run.

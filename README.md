@@ -84,6 +84,15 @@ passives taken to opposite ends, outside CI), written to doc/crossings.md:
 
     make crossings
 
+The datasheet's curves, its 30-sample mismatch run at tt and its
+programming-noise estimate from .noise (outside CI, tables in build/curves/),
+and the plots drawn from them into doc/images/ with gnuplot:
+
+    make curves
+    make mismatch
+    make noise
+    make plots
+
 The real-number model's prediction at code 32 and its DAC linearity, from a
 parameter file of block figures (document "Real-number model of the
 column"):
@@ -171,7 +180,9 @@ sequencer bench).
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and the row drivers must give the pixel edges of at most 10 ns
 (document "Copier error against row-strobe edge time"). The crossed corners
-outside CI are recorded in "Benches at the crossed corners".
+outside CI are recorded in "Benches at the crossed corners". The plots of
+the main curves, the 30-sample spread and the noise estimate are in the
+datasheet (sections 5, 7, 8 and 10).
 
 ## 4. Layout
 
@@ -195,8 +206,9 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | model/ | real-number SystemVerilog model of the column, its runner and prediction testbench |
 | rtl/ | test-mode sequencer |
 | flow/ | OpenROAD flow script and constraints of the sequencer |
-| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl, edges.tcl, the model bench (model.tcl) and the sequencer's Icarus benches |
+| benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl, edges.tcl, curves.tcl, the model bench (model.tcl) and the sequencer's Icarus benches |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |
-| doc/ | datasheet, design review, design notes, the model and sequencer documents, the edge-time and crossing tables, layout pictures |
+| curves/ | configuration of the datasheet's curve, mismatch and noise runs, outside CI |
+| doc/ | datasheet and its plots (plots.tcl), design review, design notes, the model and sequencer documents, the edge-time and crossing tables, layout pictures |

@@ -1,6 +1,6 @@
 biolux-column: LED current against forward voltage
 * ---------------------------------------------------------------------------
-* vf_sweep.sp    code 32 LED current over vf 2.5 to 3.5 V
+* vf_sweep.sp    LED current at code 32 over forward voltage
 * ---------------------------------------------------------------------------
 * The pixel is programmed once at code 32, as in the vf bench. A source in
 * series with a 2.5 V LED then raises the forward voltage in eleven steps of

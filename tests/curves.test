@@ -243,6 +243,11 @@ test plots-missing "a missing curve table fails before anything is drawn" -body 
         [string match "*no table*" $message] [file exists $images]
 } -result {1 1 0}
 
+test plots-short-row "a table row with a missing column fails" -body {
+    source [file join $root doc plots.tcl]
+    plots::read_table [file join $cases curves_table_short.txt] 3
+} -returnCodes error -match glob -result "unparsed line*tt 16*"
+
 foreach name {copier vf monitor held mismatch noise pole.data linearity.txt images} {
     file delete -force [file join [temporaryDirectory] $name]
 }

@@ -194,7 +194,7 @@ curves-vf        LED current at 11 forward voltages, five corners      1    1 mi
 curves-held      droop bench, five corners                             1    1 min 4 s
 curves-monitor   monitor bench, five corners (16 pixels a run)         3    11 min 1 s
 curves-linearity model bench, five corners, then the model's linearity 3    4 min 39 s
-mismatch         column bench at tt, nominal run and 30 samples        2    46 min 39 s
+mismatch         column bench at tt, nominal run and 30 samples        6    17 min 5 s 
 noise            noise bench at 5 codes, five corners (25 runs)        1    26 s
 ================ ===================================================== ==== ===========
 
@@ -311,8 +311,8 @@ fast against the node's bandwidth (about 230 kHz at code 8), so that the
 held voltage carries the whole variance of the programming phase, and that
 noise slower than one frame is a drift rather than a sampling error. The
 randomness of the switch's channel charge is left out. Note that the DAC's
-steering switches are fully-on nfet_g5v0d10v5 devices, to which the kit
-gives negative thermal noise. Each sits under a cascode and above a long
+steering switches are fully-on nfet_g5v0d10v5 devices, for which ngspice
+gives a negative thermal noise density with the kit's model. Each sits under a cascode and above a long
 sink, which keeps its share of the gate noise small, but that share was not
 computed apart.
 
@@ -378,8 +378,8 @@ The pooled 3 sigma of 0.14 % (from 0.002161 %^2, which equals signoff's own
 mean of the 30 samples) meets the specification's 3 % and the stretch of
 1.5 %. The worst sample (seed 19) alone would give 0.19 %, and the CI run's
 10 samples gave 0.13 %. Without mismatch the same bench gives 0.0016 %^2
-(0.12 % at 3 sigma), so most of the spread does not come from mismatch. The
-run took 46 min 39 s with two runs side by side.
+(0.12 % at 3 sigma), so most of the spread does not come from mismatch.
+`make mismatch JOBS=6` took 17 min 5 s with six runs side by side.
 
 11. Known limits
 ----------------

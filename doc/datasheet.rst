@@ -129,7 +129,7 @@ monitor reading error, codes 8 to 63, 70 C             -0.363   -0.076   0.011  
 display-mode overhead current                                   11.1              uA     at most 40
 precharge loop phase margin                            77.7     78.3     79.1     deg    at least 60
 conveyor loop phase margin                             89.0     89.1     89.2     deg    at least 60
-start-up time, DAC at code 63 within 0.5 %             30.2     38.9     44.4     us     at most 100
+start-up time, DAC at code 63 within 0.5 %             30.3     39.2     44.6     us     at most 100
 PWM states differing from the written bit-planes       0        0        0        pixels at most 0
 ====================================================== ======== ======== ======== ====== =============
 
@@ -222,7 +222,7 @@ on col at 14 us, and the first PWM bit written from 14.0 to 14.5 us.
 The edge requirement comes from the sweep of the copier error against edge
 time ("Copier error against row-strobe edge time", schematic pixel). Every
 corner holds with 10 ns edges (2.35 % at code 8, ff), and 20 ns edges miss
-at ff (3.08 %). The power-up time covers the worst start-up of 44.4 us (fs,
+at ff (3.08 %). The power-up time covers the worst start-up of 44.6 us (fs,
 1 us supply ramp).
 
 7. Test mode
@@ -235,12 +235,28 @@ charges from its parked 0 V in up to 25 us at code 8, so a reading must wait
 45 us after the selection. The test-mode sequencer (document "Test-mode
 sequencer") runs this sequence from a 10 MHz clock. Its flow on sky130hd
 leaves no route violation, with setup slack of 77.6 ns (slow) and 79.0 ns
-(fast) and hold slack of 0.88 ns (slow) and 0.12 ns (fast) at a 5 % derate.
+(fast) and hold slack of 0.82 ns (slow) and 0.09 ns (fast) at a 5 % derate.
 
-The transistor run driven by the sequencer's logic (bench testmode) reads 3
-pixels a corner (2 at sf) more than 1 % off their own current, so test mode
-through the sequencer is not yet met. The monitor bench, which selects each
-point from its own row drivers, reads within 0.37 % at every corner.
+In the transistor run driven by the sequencer's logic (bench testmode),
+every one of the sixteen readings lies within 1 % of its pixel's own current
+at every corner. The worst reading errors are given in the following table,
+from the extracted pixel at every site with the column edge from its
+schematics.
+
+====== ================== ===============
+Corner Pixels outside 1 % Worst error (%)
+====== ================== ===============
+tt     0                  0.090
+ss     0                  -0.059
+ff     0                  -0.174
+sf     0                  -0.364
+fs     0                  -0.067
+====== ================== ===============
+
+The sequencer drops mon_sel one clock cycle after the end of the measure
+strobe, so the charge taken when the monitor switch opens stays outside
+the strobe. A tester must do the same. The monitor bench, which selects
+each point from its own row drivers, reads within 0.37 % at every corner.
 
 The monitor bench's reading error against the selected pixel's code is
 plotted below at the five corners and 70 C (extracted pixel,
@@ -384,11 +400,12 @@ mean of the 30 samples) meets the specification's 3 % and the stretch of
 11. Known limits
 ----------------
 
-- Test mode driven by the sequencer's logic misses its row (see section 7).
 - The junctions of the isolated p-wells of the DAC and bias cascodes are not
   in the schematics, because the combined library's junction models stop
-  every transient run. Runs with the kit's ngspice cards moved the copier and
-  monitor errors by under 0.001 %.
+  every transient run. Runs with the kit's ngspice cards (`make wells`,
+  outside CI) moved the copier errors by at most 0.01 %, the monitor errors
+  by at most 0.001 %, the code 8 settling error by 0.20 to 0.29 % and the
+  start-up time by -0.6 to +3.7 us, all within their rows.
 - The column edge has no layout, so every figure uses its schematics.
 - The programming noise is an estimate from .noise at the operating point
   of the programming phase, not a simulation of the clocked copier

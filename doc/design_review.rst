@@ -180,7 +180,7 @@ was eased.
      - high
      - The start-up bench runs the bias and DAC at code 63 from 0 V with
        1 us and 1 ms ramps. The DAC current settles within 0.5 % at most
-       44.4 us after the ramp (fs, 1 us ramp). The power-up time is 100 us,
+       44.6 us after the ramp (fs, 1 us ramp). The power-up time is 100 us,
        and every bench starts its first row slot at 110 us. The copier error
        at code 8, fs, is then 0.41 %, and row 0 lies within 0.03 % of the
        other rows at ss and fs.

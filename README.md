@@ -127,8 +127,8 @@ ramp, and every transient bench starts its first row slot at 110 us.
 
 The following table is the sign-off table (spec/table.md) of the run
 `signoff run signoff/column.toml` that `bash .ci/run` made in a fresh clone
-with an empty HOME on 2026-12-22 (SIGNOFF OPEN, 21 of 22 spec items passed,
-the three planted faults caught, 17 min 32 s for the whole CI script on
+with an empty HOME on 2026-12-22 (SIGNOFF PASS, 22 of 22 spec items passed,
+the three planted faults caught, 19 min 43 s for the whole CI script on
 8 cores). The analog figures come from the extracted pixel at all sixteen
 sites, with the column edge (bias, DAC, precharge buffer, level shifters and
 conveyor) simulated from its schematics, which is why signoff reports those
@@ -140,7 +140,7 @@ model (Icarus) and from the OpenROAD flow.
 |---|---|---|---|---|---|
 | mean LED current at code 32 | 0.95 to 1.05 | 0.99794 | uA | tt | met |
 | pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met |
-| test mode driven by the sequencer's logic (d_cosim) | at most 0 | 3 | pixels | tt, ss, ff, fs (2 at sf) | missed, open |
+| test mode driven by the sequencer's logic (d_cosim) | at most 0 | 0 | pixels | every corner | met |
 | spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.0020 | %^2 | tt, mean of 10 samples | met |
 | copier error, code 8 | -3 to 3 | 0.67 | % | ff | met |
 | copier error, code 63 | -3 to 3 | -0.31 | % | sf | met |
@@ -151,18 +151,20 @@ model (Icarus) and from the OpenROAD flow.
 | display-mode overhead current | at most 40 | 11.1 | uA | tt | met |
 | precharge loop phase margin | at least 60 | 77.7 | deg | ff | met |
 | conveyor loop phase margin | at least 60 | 89.0 | deg | ff | met |
-| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.4 | us | fs | met |
+| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.6 | us | fs | met |
 | model against transistors, code 32 | -2 to 2 | 0.091 | % | ff | met |
 | sequencer bench failures on the model | at most 0 | 0 | | | met |
 | sequencer outputs unknown after reset | at most 0 | 0 | | | met |
 | route violations | at most 0 | 0 | | | met |
-| setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 77.57, 79.02 | ns | | met |
-| hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.884, 0.123 | ns | | met |
+| setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 77.56, 79.02 | ns | | met |
+| hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.820, 0.093 | ns | | met |
 
-The test-mode row is open in signoff/pending. The run completes at every
-corner, but two or three readings a corner carry an extra current of about
-6.7 nA into monl whose source is not found yet (design note "Sequencer logic
-in the transistor run").
+In the test-mode run every reading lies within 1 % of its pixel's own
+current at every corner, the worst being -0.36 % (sf). The one item left in
+signoff/pending is a tool row: the isolated-well junctions of the DAC and
+bias stay out of the schematics because the combined library's junction
+cards stop every transient run, and `make wells` stands in for them (design
+note "Isolated-well junctions of the DAC and bias cascodes").
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same CI run (SIGNOFF PASS). Its results are given in the following table.

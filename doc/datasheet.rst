@@ -413,4 +413,5 @@ mean of the 30 samples) meets the specification's 3 % and the stretch of
   noise.
 - A 16-pixel run with the extracted pixel took 3 min 31 s (column bench) and
   6 min 23 s (monitor bench, on a loaded machine) on one core, over the
-  plan's 3 minutes a run.
+  plan's 3 minutes a run. The test-mode run is the longest of the CI run, at
+  5 min 52 s to 6 min 40 s a corner.

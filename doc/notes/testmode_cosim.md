@@ -111,4 +111,7 @@ is met at every corner. The results are given in the following table.
 | fs     | 0                  | -0.067          |
 
 The tt run took 5 min 58 s of wall time with about six other simulations on
-the machine.
+the machine. In the CI run of the same design (clean clone, eight runs side
+by side), the five testmode runs took 5 min 52 s (fs) to 6 min 40 s (ss) of
+wall time each, the longest runs of the sign-off, and the whole CI script
+took 19 min 43 s.

@@ -124,6 +124,19 @@ module column #(
         return sum;
     endfunction
 
+    // DAC linearity, end-point fit in LSB of the full scale over 63
+    function automatic real dac_lsb_ua();
+        return (dac_ua(6'd63) - dac_ua(6'd0)) / 63.0;
+    endfunction
+
+    function automatic real dac_inl_lsb(input logic [5:0] value);
+        return (dac_ua(value) - dac_ua(6'd0)) / dac_lsb_ua() - value;
+    endfunction
+
+    function automatic real dac_dnl_lsb(input logic [5:0] value);
+        return (dac_ua(value) - dac_ua(value - 6'd1)) / dac_lsb_ua() - 1.0;
+    endfunction
+
     // Residual charge after the dummy moves the held gate by q/Cs, which
     // costs gm/I of the current. gm/I falls as 1/sqrt(I) in strong
     // inversion, and the constant term carries the output-conductance part.

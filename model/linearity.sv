@@ -28,22 +28,16 @@ module linearity;
         .led_ua, .mon_ua
     );
 
-    // End-point fit in LSB of the full scale over 63, as in predict.sv.
     initial begin
-        real zero, full, lsb;
         wait (dut.ready === 1'b1);
-        zero = dut.dac_ua(6'd0);
-        full = dut.dac_ua(6'd63);
-        lsb  = (full - zero) / 63.0;
-        if (!(lsb > 0.0))
+        if (!(dut.dac_lsb_ua() > 0.0))
             $fatal(1, "linearity: full scale is not above zero scale");
 
         for (int value = 0; value < 64; value++) begin
             $display("current %0d %.9g", value, dut.dac_ua(value));
-            $display("inl %0d %.9g", value, (dut.dac_ua(value) - zero) / lsb - value);
+            $display("inl %0d %.9g", value, dut.dac_inl_lsb(value));
             if (value > 0)
-                $display("dnl %0d %.9g", value,
-                         (dut.dac_ua(value) - dut.dac_ua(value - 1)) / lsb - 1.0);
+                $display("dnl %0d %.9g", value, dut.dac_dnl_lsb(value));
         end
         $finish(0);
     end

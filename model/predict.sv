@@ -74,20 +74,14 @@ module predict;
     real dnl_lsb;
 
     task automatic linearity();
-        real zero, full, lsb, inl, dnl;
-        zero = dut.dac_ua(6'd0);
-        full = dut.dac_ua(6'd63);
-        lsb  = (full - zero) / 63.0;
-        if (!(lsb > 0.0))
+        if (!(dut.dac_lsb_ua() > 0.0))
             $fatal(1, "predict: full scale is not above zero scale");
 
         inl_lsb = 0.0;
-        dnl_lsb = (dut.dac_ua(6'd1) - zero) / lsb - 1.0;
+        dnl_lsb = dut.dac_dnl_lsb(6'd1);
         for (int value = 1; value < 64; value++) begin
-            inl     = (dut.dac_ua(value) - zero) / lsb - value;
-            dnl     = (dut.dac_ua(value) - dut.dac_ua(value - 1)) / lsb - 1.0;
-            inl_lsb = larger(inl_lsb, inl);
-            dnl_lsb = larger(dnl_lsb, dnl);
+            inl_lsb = larger(inl_lsb, dut.dac_inl_lsb(value));
+            dnl_lsb = larger(dnl_lsb, dut.dac_dnl_lsb(value));
         end
     endtask
 

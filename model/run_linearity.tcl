@@ -12,6 +12,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $here simulate.tcl]
+
 proc finite {word} {
     expr {[string is double -strict $word] && ![string match -nocase *nan* $word]
         && ![string match -nocase *inf* $word]}
@@ -31,19 +33,7 @@ if {![file isfile $parameters] || ![file readable $parameters]} {
 # Compile and run
 # ---------------------------------------------------------------------------
 
-set work [file join $root build model linearity[pid]]
-file mkdir $work
-set image [file join $work linearity.vvp]
-set sources [list [file join $here column.sv] [file join $here linearity.sv]]
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
-    file delete -force $work
-    fail "the model does not compile:\n$message"
-}
-set status [catch {exec vvp -n $image +parameters=$parameters 2>@1} text]
-file delete -force $work
-if {$status} {
-    fail "the model run failed:\n$text"
-}
+set text [simulate_model linearity $parameters [file join $root build model linearity[pid]]]
 
 # ---------------------------------------------------------------------------
 # Table: every code once, DNL from code 1

@@ -13,6 +13,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $here simulate.tcl]
+
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh model/run_model.tcl PARAMETER_FILE"
     exit 2
@@ -33,19 +35,7 @@ if {[info exists env(SIGNOFF_DIR)]} {
 } else {
     set work [file join $root build model run[pid]]
 }
-file mkdir $work
-set image [file join $work predict.vvp]
-set sources [list [file join $here column.sv] [file join $here predict.sv]]
-
-if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
-    file delete -force $work
-    fail "the model does not compile:\n$message"
-}
-set status [catch {exec vvp -n $image +parameters=$parameters 2>@1} output]
-file delete -force $work
-if {$status} {
-    fail "the model run failed:\n$output"
-}
+set output [simulate_model predict $parameters $work]
 
 # ---------------------------------------------------------------------------
 # Figures

@@ -16,7 +16,7 @@ CURVES   := curves/column_curves.toml
 JOBS     ?= 3
 SHELL    := /bin/bash
 
-.PHONY: all netlists logic layout pictures column edges wells curves $(CURVE_PARTS:%=curves-%) mismatch noise plots test own-tests signoff pending crossings clean
+.PHONY: all netlists logic layout capm pictures column edges wells curves $(CURVE_PARTS:%=curves-%) mismatch noise plots test own-tests signoff pending crossings clean
 
 all: netlists logic
 
@@ -69,6 +69,13 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/pixel_tile.gds: build/layout/pixel.gds
 $(LAYOUTS): layout/pixel_tracks.tcl
+
+# capm.10 (no MIM capacitor straddling n-well, diffusion, tap, poly, local
+# interconnect or metal 1), which neither the kit's KLayout deck nor Magic
+# checks
+
+capm: layout
+	tclsh layout/capm10.tcl $(LAYOUTS)
 
 pictures: layout
 	tclsh layout/pictures.tcl
@@ -162,18 +169,23 @@ plots:
 	tclsh doc/plots.tcl
 
 # ---------------------------------------------------------------------------
-# Tests: own tests, then both sign-offs whole, then the open items
+# Tests: own tests, capm.10, both sign-offs whole, then the open items
 # ---------------------------------------------------------------------------
+# A capm.10 failure is held until the end, so that both sign-off logs are
+# complete.
 
 test: netlists logic layout
 	tclsh tests/all.tcl
+	tclsh layout/capm10.tcl $(LAYOUTS) | tee build/capm10.log; \
+	capm_status=$${PIPESTATUS[0]}; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	signoff run $(TILE) | tee build/signoff_tile.log; \
 	tile_status=$${PIPESTATUS[0]}; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	if [ $$status -ne 0 ]; then exit $$status; fi; \
-	exit $$tile_status
+	if [ $$tile_status -ne 0 ]; then exit $$tile_status; fi; \
+	exit $$capm_status
 
 own-tests: netlists
 	tclsh tests/all.tcl

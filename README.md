@@ -50,8 +50,8 @@ lines from the column edge to row 0.
 ## 2. Use
 
 The project needs the SKY130 kit at $PDK_ROOT, ngspice, xschem, Magic,
-Icarus Verilog 13, Yosys, OpenROAD with its flow scripts at $FLOW_HOME, Tcl
-and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF
+KLayout, Icarus Verilog 13, Yosys, OpenROAD with its flow scripts at
+$FLOW_HOME, Tcl and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF
 PASS is signed off.
 
 The column at the typical corner (netlists, then the column bench and its
@@ -66,9 +66,23 @@ doc/images/:
     make layout
     make pictures
 
-The tests (the project's own tests, then `signoff run signoff/column.toml`
-and `signoff run signoff/pixel_tile.toml` whole, then the open items in
-signoff/pending):
+The kit's rule capm.10 forbids a MIM capacitor to straddle n-well,
+diffusion, tap, poly, local interconnect or metal 1, and neither the kit's
+KLayout deck nor Magic's rules check it. The project checks it on the built
+pixel and tile with its own KLayout deck (layout/capm10.drc, run by
+layout/capm10.tcl). A capacitor (capm or cap2m) straddles a layer when it
+shares some but not all of its area with it, so a well that encloses it or a
+metal 1 plate that covers it passes, and so does a shape that only touches
+its edge. Each file's straddles are printed with their layer and place in um.
+The check fails on any straddle, and also on a file that cannot be read or
+holds no MIM capacitor.
+
+    make capm
+
+The tests (the project's own tests, the capm.10 check of the pixel and
+tile, then `signoff run signoff/column.toml` and `signoff run
+signoff/pixel_tile.toml` whole, then the open items in signoff/pending, with
+a capm.10 failure reported only at the end):
 
     make test
 
@@ -210,7 +224,7 @@ layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
 | Folder | Contents |
 |--------|----------|
 | xschem/ | leaf schematics |
-| layout/ | Magic scripts of the pixel and the pixel tile, and their pictures |
+| layout/ | Magic scripts of the pixel and the pixel tile, their pictures and the capm.10 check |
 | spice/ | column, pixel tile and wire loads |
 | model/ | real-number SystemVerilog model of the column, its runner and prediction testbench |
 | rtl/ | test-mode sequencer |

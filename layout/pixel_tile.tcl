@@ -91,9 +91,10 @@ for {set r 0} {$r < $rows} {incr r} {
         port_label ${name}$r metal3 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
     }
     for {set c 0} {$c < $columns} {incr c} {
-        set x [expr {$c * $pitch + $led_x}]
-        set y [expr {$r * $pitch + $led_y}]
-        port_label led_col${c}_row$r metal1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+        set x [expr {$c * $pitch}]
+        set y [expr {$r * $pitch}]
+        port_label led_col${c}_row$r metal5 [expr {$x + $pad(x1)}] [expr {$y + $pad(y1)}] \
+            [expr {$x + $pad(x2)}] [expr {$y + $pad(y2)}]
     }
 }
 

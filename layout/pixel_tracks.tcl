@@ -5,8 +5,7 @@
 # land on the pixel's own tracks. Positions in um from the pixel's lower left
 # corner, column lines on metal 2 and row lines on metal 3.
 
-set pitch     25.0
-set row_chain 14.6
+set pitch 25.0
 
 # x and width of each column line
 array set column {
@@ -19,18 +18,22 @@ array set column {
     data_b {23.295 0.4}
 }
 
-# y of each row line
+# y of each row line; mon_sel_b lies lowest, furthest from the held gate
 array set row {
-    prog_gate_b 6.6
-    prog_dummy  7.5
+    prog_gate_b 10.2
+    prog_dummy  9.3
     prog_col_b  8.4
-    write       9.3
-    mon_sel_b   10.2
+    write       7.5
+    mon_sel_b   6.6
 }
 
-# led port on metal 1
-set led_x 6.4
-set led_y [expr {$row_chain - 0.15}]
+# LED pad on metal 5, lower left, beside the storage capacitor
+array set pad {
+    x1 1.8
+    y1 1.6
+    x2 10.2
+    y2 10.0
+}
 
 proc internal {value} {
     return [expr {int(round($value * 200.0))}]

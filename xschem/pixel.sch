@@ -102,4 +102,8 @@ T {access: twice the pull-up's strength} 600 315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -240 0 0 {name=CSTORE model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -270 0 0 {name=l53 lab=g}
 C {devices/lab_pin.sym} 240 -210 0 0 {name=l54 lab=vdd}
-T {242 fF drawn, 200 fF at cap-low} 280 -235 0 0 0.2 0.2 {}
+T {lower plate, 250 fF drawn} 280 -235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 480 -240 0 0 {name=CSTORE2 model=cap_mim_m3_2 W=8.8 L=10.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -270 0 0 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 480 -210 0 0 {name=l57 lab=g}
+T {stacked on CSTORE, 194 fF; its vdd top plate shields g} 520 -235 0 0 0.2 0.2 {}

@@ -206,13 +206,17 @@ via1 11.2 12.9
 # LED output: led down to the pad on metal 5
 # ---------------------------------------------------------------------------
 
+# The riser steps west below the block, to keep 1.75 um from col.
 set led_via 4.75
-vertical metal1 6.0 [expr {$led_via - 0.2}] [expr {$y - 0.3}] 0.3
-via1 6.0 $led_via
-via2 6.0 $led_via
-via3 6.0 $led_via
-rect metal4 5.4 3.3 6.6 5.0
-via4 6.0 3.9
+set led_x   4.8
+vertical metal1 6.0 12.5 [expr {$y - 0.3}] 0.3
+horizontal metal1 12.65 $led_x 6.15 0.3
+vertical metal1 $led_x [expr {$led_via - 0.2}] 12.8 0.3
+via1 $led_x $led_via
+via2 $led_x $led_via
+via3 $led_x $led_via
+rect metal4 [expr {$led_x - 0.6}] 3.3 [expr {$led_x + 0.6}] 5.0
+via4 $led_x 3.9
 rect metal5 $pad(x1) $pad(y1) $pad(x2) $pad(y2)
 
 # ---------------------------------------------------------------------------

@@ -135,7 +135,7 @@ place MDUMMY pixel_pfet_w042_l050  4.205 $row_switch
 place MGATE  pixel_pfet_w084_l050  6.005 $row_switch
 place MCOL   pixel_pfet_w084_l050  7.805 $row_switch
 
-place MSRC   pixel_pfet_w100_l400  7.85 $row_source
+place MSRC   pixel_pfet_w100_l400  9.15 $row_source
 
 # latch, lower right: pull-ups beside the write and pull-down devices
 place MLP1   pixel_pfet_w042_l100 12.3  $row_latch
@@ -180,7 +180,7 @@ rect metal1 3.4 [expr {$y - 0.5}] 5.22 [expr {$y + 0.2}]
 via1 3.6 [expr {$y - 0.15}]
 rect metal1 5.78 [expr {$y - 0.5}] 7.02 [expr {$y + 0.2}]
 rect metal1 7.58 [expr {$y - 0.5}] 8.82 [expr {$y + 0.2}]
-rect metal1 9.88 [expr {$y - 0.5}] 10.7 [expr {$y + 0.2}]
+rect metal1 9.88 [expr {$y - 0.5}] 11.65 [expr {$y + 0.2}]
 
 # monitor switch gate down to mon_sel_b
 rect metal1 5.34 [expr {$y + 0.5}] 5.66 [expr {$y + 1.09}]
@@ -192,8 +192,8 @@ via2 5.5 $row(mon_sel_b)
 via1 9.65 [expr {$y + 1.14}]
 
 # sd up the east side of the block to the source's drain
-vertical metal1 10.55 [expr {$y - 0.5}] [expr {$row_source + 0.3}] 0.3
-rect metal1 9.88 [expr {$row_source - 0.4}] 10.7 [expr {$row_source + 0.3}]
+vertical metal1 11.5 [expr {$y - 0.5}] [expr {$row_source + 0.3}] 0.3
+rect metal1 11.18 [expr {$row_source - 0.4}] 11.65 [expr {$row_source + 0.3}]
 
 # enable gate from below, on qb. qb arrives from the latch on its own riser
 # east of the block, so that no latch node runs beside col.
@@ -261,7 +261,7 @@ via2 8.6 $row(prog_col_b)
 
 set y $row_source
 vertical locali 5.105 [expr {$row_switch - 0.26}] [expr {$y + 0.725}] 0.17
-rect locali 5.02 [expr {$y + 0.555}] 5.9 [expr {$y + 0.725}]
+rect locali 5.02 [expr {$y + 0.555}] 7.2 [expr {$y + 0.725}]
 rect metal1 9.6 [expr {$y + 0.525}] 10.75 [expr {$y + 1.1}]
 via1 10.55 [expr {$y + 0.9}]
 via2 10.55 [expr {$y + 0.9}]
@@ -274,7 +274,7 @@ rect metal4 10.3 23.0 14.0 23.75
 # The source and the well tap take vdd from the capacitor's bottom plate
 # through a metal 3 tab at its north-west corner.
 
-rect metal1 3.85 [expr {$y - 0.15}] 5.82 [expr {$y + 0.15}]
+rect metal1 3.85 [expr {$y - 0.15}] 7.12 [expr {$y + 0.15}]
 vertical metal1 4.0 [expr {$y - 0.15}] 24.5 0.3
 horizontal metal1 24.35 3.85 11.76 0.3
 via1 11.6 24.35

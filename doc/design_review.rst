@@ -30,9 +30,10 @@ names the bench or run that shows the case.
        errs by -5 % to -10 %.
      - high
      - Both calibration switches land on col, where 1 pF absorbs the charge.
-       prog_dummy falls 4 ns after prog_gate_b has reached vdd, with 1 to
-       2 ns edges at the pixel, and the precharge buffer holds col between
-       rows.
+       prog_dummy falls 4 ns after prog_gate_b has reached vdd, and the
+       precharge buffer holds col between rows. The first cut asked for 1 to
+       2 ns edges at the pixel; the benches now run the datasheet's 10 ns
+       (section 4, D5).
      - copier bench, codes 8 and 63, every corner; the edge sweep of 1 to
        20 ns outside CI (Copier error against row-strobe edge time,
        section 1)
@@ -53,8 +54,9 @@ names the bench or run that shows the case.
        100 fF storage capacitor (89 fF at cap-low), 0.3 fC of residue costs
        2.2 % to 2.4 %.
      - high
-     - The storage capacitor is at least 230 fF as drawn (242 fF, 11 by
-       11 um), over the pixel's transistors.
+     - The storage capacitor is at least 230 fF as drawn. It was first
+       242 fF (11 by 11 um) over the pixel's transistors, and is now 429 fF,
+       two stacked MIM capacitors beside them (section 4, D1 and D2).
      - copier bench at code 8, every corner
    * - R4
      - droop, tt, 70 C. ngspice's default gmin of 1e-12 S across each
@@ -127,7 +129,7 @@ table, on the schematic at the five corners of the sign-off run.
      - The copier bench steps each programmed pixel's LED through 3.0, 2.5
        and 3.5 V at codes 8 and 63, and reports the error of largest
        magnitude. The worst at code 63 is -0.26 % (sf). The source's Vsd is
-       printed in both phases (0.75 V at code 63, tt).
+       printed in both phases (0.58 V at code 63, tt).
      - copier bench, every corner
    * - S2
      - The sequencer could strobe a measurement before monl has charged from
@@ -225,3 +227,151 @@ was eased.
      - The notes "Operating point fails at gmin = 1e-15 S" and "Bias
        settling after power-up" now give the benches' 110 us.
      - reading of the notes against the benches
+
+4. Review of the drawn pixel
+----------------------------
+
+The landing that built the whole specification was reviewed on its netlists,
+benches, layout scripts and extraction, with single benches at one corner
+and decks run beside them on the extracted pixel. The findings D1 to D10
+come from that reading and P1 to P5 from a reading of the changed plan by
+hand calculation. No limit was eased. Findings marked open belong to work
+that has not been built yet (the column-to-column matching of the bias and
+DAC, the drawn column edge, the column extracted as one and the
+display-width model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pixel had no LED pad. led lay on metal 1 under the storage
+       capacitor and the gate's metal 4 was the topmost conductor, so a
+       bonded array's anode pad over the capacitor would couple about 4 fF
+       onto the held gate, -21 % at code 8 (estimate).
+     - high
+     - A metal 5 LED pad of 8.4 um by 8.4 um in the lower left of the
+       pixel, beside the capacitor. The gate lies under a vdd plate on
+       metal 5, which is the top plate of a second MIM capacitor stacked on
+       the first. Every bench connects its LED at the pad, which is the
+       extracted pixel's led port. led couples 0.002 fF onto g, from
+       0.010 fF.
+     - extraction (design note "Pixel under the bonded LED array"); copier,
+       vf and tile benches on the extracted pixel
+   * - D2
+     - capm.10. The MIM capacitor straddled the n-well, the source's
+       diffusion and poly, local interconnect and metal 1. Neither the
+       kit's KLayout deck nor Magic's rules check the rule.
+     - high
+     - The capacitor lies in the upper right quarter over the column lines
+       on metal 2 alone, outside both n-wells. The project checks capm.10
+       on the built GDS (layout/capm10.tcl, a KLayout rule deck).
+     - `make capm` in `make test`, on the pixel and the tile;
+       tests/capm10.test with known layouts that straddle and that do not
+   * - D3
+     - A latch write in another row 0.1 us before the gate sample gave
+       +3.01 % at code 8 (tt), because qb ran beside col for about 16 um
+       (1.37 fF). No bench wrote a latch during a slot and the datasheet
+       gave no window.
+     - high
+     - The latch moved to the lower right quarter, and qb reaches the
+       enable switch on its own riser east of the copier block: 0.087 fF
+       to col. The write window is derived at code 1 with the capacitor as
+       drawn and stated in the datasheet with the writes that fit in a
+       slot. The copier bench writes another row at both edges of the
+       window at every corner.
+     - copier bench at every corner, with the project's row copier_code1;
+       `make window` and its document "Write window of a row slot"
+   * - D4
+     - Selecting a pixel in test mode moved its gate by -2.37 mV through
+       0.115 fF from mon_sel_b, +1.80 % at code 8 (ff), and no row compared
+       the reading with the display current.
+     - medium
+     - mon_sel_b is the lowest row line, 8 um from the gate, which lies
+       under the vdd plate: 0.017 fF. The monitor bench also compares each
+       reading at codes 8 and 63 with the same pixel's display current,
+       unselected with its output at vtest.
+     - monitor bench, the project's row monitor_display
+   * - D5
+     - Every copier run in CI used 1 ns row edges, while the datasheet
+       allowed 10 ns. On the extracted pixel at 10 ns the code 8 error was
+       1.93 % (ff). The edge table came from the schematic pixel.
+     - medium
+     - Every bench's row strobes take the datasheet's 10 ns edges and
+       250 ns latch writes. The edge sweep was run again on the extracted
+       pixel with 1, 5, 10, 20 and 50 ns edges.
+     - copier bench; `make edges` and its document "Copier error against
+       row-strobe edge time"
+   * - D6
+     - After a step down from code 63 the DAC's output is 0.50 to 0.60 nA
+       high at the gate sample, so code 1 settles to +2.74 % (ss, 0 C) and
+       +2.97 % (ff, 70 C) in a 15 us row.
+     - medium
+     - Open.
+     - not built yet
+   * - D7
+     - The bias and DAC alone over 30 mismatch samples at tt give a 3 sigma
+       spread of 7.80 % at code 1, 2.30 % at code 8, 1.66 % at code 32 and
+       1.38 % at code 63, which a display shows as column stripes.
+     - medium
+     - Open.
+     - not built yet
+   * - D8
+     - The bias's ncasc capacitor (45 um a side) is wider than the kit's
+       generator draws, and the conveyor's 28 um capacitor is wider than the
+       column pitch.
+     - low
+     - Open.
+     - not built yet
+   * - D9
+     - The column bench places the extracted pixel cell by cell, so
+       coupling between neighbouring pixels is seen only in the tile bench.
+     - low
+     - Open.
+     - not built yet
+   * - D10
+     - The Makefile's .PHONY line used CURVE_PARTS before it was set and
+       named targets that have no rule. Section 2, S1, gave the source's
+       Vsd at code 63, tt, as 0.75 V, while runs read 0.58 V.
+     - low
+     - Both mended. S1 gives the copier bench's figure.
+     - reading of the Makefile and the copier bench's vsd_program figure
+   * - P1
+     - A switched-off DAC bit's cascode keeps charging its floating source,
+       so the tail after a step down does not yield to stronger sinks.
+     - high
+     - Open.
+     - not built yet
+   * - P2
+     - Code 1 settles in about 3.5 time constants of the DAC-only phase,
+       and a stacked second capacitor multiplies the residue of the
+       precharge error by about 1.65.
+     - high
+     - In part. The stack was kept because code 1 after a row at code 1
+       settles within -0.12 % to +0.01 % over the five corners, against
+       -0.08 % to +0.03 % before it. The display model's share is open.
+     - `signoff sim curves/column_curves.toml settling_code --at code=1`,
+       outside CI
+   * - P3
+     - A write window set at code 8 costs about 4 % at code 1.
+     - medium
+     - The window is derived at code 1 with 250 ns writes, and the writes
+       that fit in a slot are stated in the datasheet.
+     - `make window`; copier bench with the row copier_code1
+   * - P4
+     - CI time: series-stacked DAC units and a configuration for every
+       drawn block push CI past 30 minutes.
+     - medium
+     - Open.
+     - not built yet
+   * - P5
+     - Ping-pong sub-pixels with one matrix-wide swap fall at a different
+       bit of each row's rolling sequence.
+     - low
+     - Open.
+     - not built yet

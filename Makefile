@@ -16,7 +16,6 @@ CURVES   := curves/column_curves.toml
 JOBS     ?= 3
 SHELL    := /bin/bash
 
-.PHONY: all netlists logic layout capm pictures column edges wells curves $(CURVE_PARTS:%=curves-%) mismatch noise plots test own-tests signoff pending crossings clean
 
 all: netlists logic
 
@@ -90,11 +89,11 @@ column: netlists layout
 # ---------------------------------------------------------------------------
 # Copier error against row-strobe edge time, outside CI
 # ---------------------------------------------------------------------------
-# Twenty copier runs (four edge times at five corners), three at a time,
+# Twenty-five copier runs (five edge times at five corners), JOBS at a time,
 # written to doc/edges.md.
 
 edges: netlists layout
-	tclsh benches/edges.tcl
+	tclsh benches/edges.tcl $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Isolated-well junctions, outside CI
@@ -120,6 +119,8 @@ CORNERS     := tt,ss,ff,sf,fs
 SAMPLES     := 30
 OPTIONS     := --samples 0 -j $(JOBS)
 CURVE_PARTS := copier vf held monitor linearity
+
+.PHONY: all netlists logic layout capm pictures column edges wells curves $(CURVE_PARTS:%=curves-%) mismatch noise plots window test own-tests crossings clean
 
 curves: $(CURVE_PARTS:%=curves-%)
 
@@ -167,6 +168,16 @@ noise: netlists layout
 
 plots:
 	tclsh doc/plots.tcl
+
+# ---------------------------------------------------------------------------
+# Write window of a row slot, outside CI
+# ---------------------------------------------------------------------------
+# Another row's latch written at points across the slot, at codes 1 and 8
+# and every corner, JOBS runs at a time, written to doc/write_window.md.
+
+window: netlists layout
+	rm -rf build/window/spec build/window/errors.txt build/window/sweep.txt
+	tclsh benches/window.tcl $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Tests: own tests, capm.10, both sign-offs whole, then the open items

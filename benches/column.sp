@@ -14,7 +14,7 @@ biolux-column: sixteen pixels at code 32, then three bit-planes
 .include models/row_driver.spice
 
 .param vlogic=1.8
-.param tstart=110u tslot=15u tplane_a=360u tplane_b=375u tplane_c=390u twrite=0.6u
+.param tstart=110u tslot=15u tplane_a=360u tplane_b=375u tplane_c=390u tpitch=0.6u
 
 * ---------------------------------------------------------------------------
 * Supplies and bias reference
@@ -108,37 +108,37 @@ vled15 led15 nled15 0
 xled15 nled15 0 led vf=3.5000
 
 xdriver0 prog_gate_b0 prog_dummy0 prog_col_b0 write0 mon_sel_b0 row_driver
-+ t0={tstart+0*tslot} tw1={tplane_a+0*twrite} tw2={tplane_b+0*twrite} tw3={tplane_c+0*twrite}
++ t0={tstart+0*tslot} tw1={tplane_a+0*tpitch} tw2={tplane_b+0*tpitch} tw3={tplane_c+0*tpitch}
 xdriver1 prog_gate_b1 prog_dummy1 prog_col_b1 write1 mon_sel_b1 row_driver
-+ t0={tstart+1*tslot} tw1={tplane_a+1*twrite} tw2={tplane_b+1*twrite} tw3={tplane_c+1*twrite}
++ t0={tstart+1*tslot} tw1={tplane_a+1*tpitch} tw2={tplane_b+1*tpitch} tw3={tplane_c+1*tpitch}
 xdriver2 prog_gate_b2 prog_dummy2 prog_col_b2 write2 mon_sel_b2 row_driver
-+ t0={tstart+2*tslot} tw1={tplane_a+2*twrite} tw2={tplane_b+2*twrite} tw3={tplane_c+2*twrite}
++ t0={tstart+2*tslot} tw1={tplane_a+2*tpitch} tw2={tplane_b+2*tpitch} tw3={tplane_c+2*tpitch}
 xdriver3 prog_gate_b3 prog_dummy3 prog_col_b3 write3 mon_sel_b3 row_driver
-+ t0={tstart+3*tslot} tw1={tplane_a+3*twrite} tw2={tplane_b+3*twrite} tw3={tplane_c+3*twrite}
++ t0={tstart+3*tslot} tw1={tplane_a+3*tpitch} tw2={tplane_b+3*tpitch} tw3={tplane_c+3*tpitch}
 xdriver4 prog_gate_b4 prog_dummy4 prog_col_b4 write4 mon_sel_b4 row_driver
-+ t0={tstart+4*tslot} tw1={tplane_a+4*twrite} tw2={tplane_b+4*twrite} tw3={tplane_c+4*twrite}
++ t0={tstart+4*tslot} tw1={tplane_a+4*tpitch} tw2={tplane_b+4*tpitch} tw3={tplane_c+4*tpitch}
 xdriver5 prog_gate_b5 prog_dummy5 prog_col_b5 write5 mon_sel_b5 row_driver
-+ t0={tstart+5*tslot} tw1={tplane_a+5*twrite} tw2={tplane_b+5*twrite} tw3={tplane_c+5*twrite}
++ t0={tstart+5*tslot} tw1={tplane_a+5*tpitch} tw2={tplane_b+5*tpitch} tw3={tplane_c+5*tpitch}
 xdriver6 prog_gate_b6 prog_dummy6 prog_col_b6 write6 mon_sel_b6 row_driver
-+ t0={tstart+6*tslot} tw1={tplane_a+6*twrite} tw2={tplane_b+6*twrite} tw3={tplane_c+6*twrite}
++ t0={tstart+6*tslot} tw1={tplane_a+6*tpitch} tw2={tplane_b+6*tpitch} tw3={tplane_c+6*tpitch}
 xdriver7 prog_gate_b7 prog_dummy7 prog_col_b7 write7 mon_sel_b7 row_driver
-+ t0={tstart+7*tslot} tw1={tplane_a+7*twrite} tw2={tplane_b+7*twrite} tw3={tplane_c+7*twrite}
++ t0={tstart+7*tslot} tw1={tplane_a+7*tpitch} tw2={tplane_b+7*tpitch} tw3={tplane_c+7*tpitch}
 xdriver8 prog_gate_b8 prog_dummy8 prog_col_b8 write8 mon_sel_b8 row_driver
-+ t0={tstart+8*tslot} tw1={tplane_a+8*twrite} tw2={tplane_b+8*twrite} tw3={tplane_c+8*twrite}
++ t0={tstart+8*tslot} tw1={tplane_a+8*tpitch} tw2={tplane_b+8*tpitch} tw3={tplane_c+8*tpitch}
 xdriver9 prog_gate_b9 prog_dummy9 prog_col_b9 write9 mon_sel_b9 row_driver
-+ t0={tstart+9*tslot} tw1={tplane_a+9*twrite} tw2={tplane_b+9*twrite} tw3={tplane_c+9*twrite}
++ t0={tstart+9*tslot} tw1={tplane_a+9*tpitch} tw2={tplane_b+9*tpitch} tw3={tplane_c+9*tpitch}
 xdriver10 prog_gate_b10 prog_dummy10 prog_col_b10 write10 mon_sel_b10 row_driver
-+ t0={tstart+10*tslot} tw1={tplane_a+10*twrite} tw2={tplane_b+10*twrite} tw3={tplane_c+10*twrite}
++ t0={tstart+10*tslot} tw1={tplane_a+10*tpitch} tw2={tplane_b+10*tpitch} tw3={tplane_c+10*tpitch}
 xdriver11 prog_gate_b11 prog_dummy11 prog_col_b11 write11 mon_sel_b11 row_driver
-+ t0={tstart+11*tslot} tw1={tplane_a+11*twrite} tw2={tplane_b+11*twrite} tw3={tplane_c+11*twrite}
++ t0={tstart+11*tslot} tw1={tplane_a+11*tpitch} tw2={tplane_b+11*tpitch} tw3={tplane_c+11*tpitch}
 xdriver12 prog_gate_b12 prog_dummy12 prog_col_b12 write12 mon_sel_b12 row_driver
-+ t0={tstart+12*tslot} tw1={tplane_a+12*twrite} tw2={tplane_b+12*twrite} tw3={tplane_c+12*twrite}
++ t0={tstart+12*tslot} tw1={tplane_a+12*tpitch} tw2={tplane_b+12*tpitch} tw3={tplane_c+12*tpitch}
 xdriver13 prog_gate_b13 prog_dummy13 prog_col_b13 write13 mon_sel_b13 row_driver
-+ t0={tstart+13*tslot} tw1={tplane_a+13*twrite} tw2={tplane_b+13*twrite} tw3={tplane_c+13*twrite}
++ t0={tstart+13*tslot} tw1={tplane_a+13*tpitch} tw2={tplane_b+13*tpitch} tw3={tplane_c+13*tpitch}
 xdriver14 prog_gate_b14 prog_dummy14 prog_col_b14 write14 mon_sel_b14 row_driver
-+ t0={tstart+14*tslot} tw1={tplane_a+14*twrite} tw2={tplane_b+14*twrite} tw3={tplane_c+14*twrite}
++ t0={tstart+14*tslot} tw1={tplane_a+14*tpitch} tw2={tplane_b+14*tpitch} tw3={tplane_c+14*tpitch}
 xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver
-+ t0={tstart+15*tslot} tw1={tplane_a+15*twrite} tw2={tplane_b+15*twrite} tw3={tplane_c+15*twrite}
++ t0={tstart+15*tslot} tw1={tplane_a+15*tpitch} tw2={tplane_b+15*tpitch} tw3={tplane_c+15*tpitch}
 
 * ---------------------------------------------------------------------------
 * Run and measures

@@ -4,8 +4,10 @@
 # ---------------------------------------------------------------------------
 
 namespace eval edges {
-    variable edges   {1 5 10 20}
+    variable edges   {1 5 10 20 50}
     variable corners {tt ss ff sf fs}
+    variable rows    {copier_code8 copier_code63 copier_code1}
+    variable locked  {copier_code8 copier_code63}
     variable low     -3.0
     variable high    3.0
 }
@@ -43,14 +45,19 @@ proc edges::read_values {path} {
 proc edges::table {values} {
     variable edges
     variable corners
+    variable rows
     variable low
     variable high
-    set header {"Edge (ns)" Corner "Code 8 error (%)" "Code 8 within" "Code 63 error (%)" "Code 63 within"}
-    set rows {}
+    set header {"Edge (ns)" Corner}
+    foreach row $rows {
+        regexp {code([0-9]+)$} $row -> code
+        lappend header "Code $code error (%)" "Code $code within"
+    }
+    set lines {}
     foreach edge $edges {
         foreach corner $corners {
             set cells [list $edge $corner]
-            foreach row {copier_code8 copier_code63} {
+            foreach row $rows {
                 set key [list $corner $edge]
                 if {[dict exists $values $key $row]} {
                     set value [dict get $values $key $row]
@@ -60,7 +67,7 @@ proc edges::table {values} {
                     lappend cells "no value" "no (run failed)"
                 }
             }
-            lappend rows $cells
+            lappend lines $cells
         }
     }
 
@@ -69,22 +76,23 @@ proc edges::table {values} {
     foreach title $header {
         lappend widths [string length $title]
     }
-    foreach cells $rows {
+    foreach cells $lines {
         set widths [lmap width $widths cell $cells {expr {max($width, [string length $cell])}}]
     }
-    set lines {}
-    foreach cells [list $header {} {*}$rows] {
+    set text {}
+    foreach cells [list $header {} {*}$lines] {
         if {![llength $cells]} {
-            lappend lines "|[join [lmap width $widths {string repeat - [expr {$width + 2}]}] |]|"
+            lappend text "|[join [lmap width $widths {string repeat - [expr {$width + 2}]}] |]|"
             continue
         }
-        lappend lines "| [join [lmap width $widths cell $cells {format %-*s $width $cell}] { | }] |"
+        lappend text "| [join [lmap width $widths cell $cells {format %-*s $width $cell}] { | }] |"
     }
-    return [join $lines \n]
+    return [join $text \n]
 }
 
-# largest edge time at which every corner gave both errors within the row
-proc edges::largest_passing {values} {
+# largest edge time up to which every corner gave each of the rows within
+# the limits
+proc edges::largest_passing {values rows} {
     variable edges
     variable corners
     variable low
@@ -92,7 +100,7 @@ proc edges::largest_passing {values} {
     set largest {}
     foreach edge $edges {
         foreach corner $corners {
-            foreach row {copier_code8 copier_code63} {
+            foreach row $rows {
                 set key [list $corner $edge]
                 if {![dict exists $values $key $row]} {
                     return $largest
@@ -112,13 +120,17 @@ proc edges::largest_passing {values} {
 # Document
 # ---------------------------------------------------------------------------
 
-proc edges::document {values command date} {
-    set largest [largest_passing $values]
+proc edges::verdict {largest what} {
     if {$largest eq {}} {
-        set verdict "No edge time kept both errors within the row at every corner."
-    } else {
-        set verdict "The largest edge time at which both errors are within the row at every\ncorner is $largest ns."
+        return "No edge time keeps $what within -3 to 3 % at every corner."
     }
+    return "The largest edge time up to which $what stays within -3 to 3 % at every\ncorner is $largest ns."
+}
+
+proc edges::document {values command date} {
+    variable locked
+    set verdict [verdict [largest_passing $values $locked] "the error at codes 8 and 63"]
+    set verdict_code1 [verdict [largest_passing $values copier_code1] "the error at code 1"]
     return [string cat \
 "# Copier error against row-strobe edge time
 
@@ -127,20 +139,27 @@ only with fast edges, which is the condition under which the half-size dummy
 cancels it. The row driver model gives every strobe the same edge time, and
 prog_dummy starts to fall 4 ns after prog_gate_b has reached vdd, whatever
 the edge time. The edge time is the copier bench's parameter row_edge, which
-each run below sets with signoff sim's --at. Sign-off runs the bench with
-1 ns edges.
+each run below sets with signoff sim's --at. Every latch write is 250 ns
+wide, and in each slot a second row on the same column lines is written at
+the end of the early write window and at the start of the late one, as in
+sign-off. Sign-off runs the bench with 10 ns edges, the datasheet's limit.
 
 ## 1. Results
 
-The following table gives the copier error at codes 8 and 63 for each edge
-time and corner, against the row of -3 to 3 %. Every figure comes from the
-schematic. The table was written by `make edges` on $date, which ran
+The following table gives the copier error at codes 8, 63 and 1 for each
+edge time and corner, against the limits of -3 to 3 % (the specification's
+rows at codes 8 and 63, the project's own row at code 1). Every figure comes
+from the pixel's extracted layout, with the column edge (bias, DAC,
+precharge buffer, level shifters and conveyor) simulated from its
+schematics, which is why signoff labels its values as schematic. The table
+was written by `make edges` on $date, which ran
 
     $command
 
 " [table $values] "
 
 $verdict
+$verdict_code1
 "]
 }
 
@@ -152,10 +171,15 @@ if {[info exists argv0] && [file tail $argv0] eq "edges.tcl"} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     set out build/edges
+    set jobs [expr {[llength $argv] ? [lindex $argv 0] : 3}]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "usage: edges.tcl ?JOBS?"
+        exit 2
+    }
     set command [list signoff sim signoff/column.toml copier \
         --corner [join $edges::corners ,] \
         --at row_edge=[join [lmap edge $edges::edges {string cat $edge n}] ,] \
-        -j 3 --out $out]
+        --samples 0 -j $jobs --out $out]
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
     # failed cases are kept in the table, so the exit status is not fatal

@@ -181,10 +181,15 @@ proc figures::column {records} {
     print overhead_ua [expr {$overhead * 1e6}]
 }
 
-# copier CODE VF IDAC ILED VSD_PROG VSD_DISP; per code the error of largest
-# magnitude over the forward voltages is printed, with its sign
+# copier CODE VF IDAC ILED VSD_PROG VSD_DISP; settled CODE VF ILED_BEFORE ILED;
+# write CODE WINDOW VDD DATA_BEFORE DATA_END DATA_B_BEFORE DATA_B_END Q_BEFORE
+# Q_AFTER. Per code the error of largest magnitude over the forward voltages
+# is printed, with its sign. Every LED reading must agree with the 1 us
+# before it, and every write of the other row must swing data, data_b and
+# that row's latch from rail to rail.
 proc figures::copier {records} {
     set codes {}
+    set figures {}
     foreach record [select $records copier 6] {
         lassign $record code vf dac led programming display
         set code [expr {int($code)}]
@@ -192,11 +197,65 @@ proc figures::copier {records} {
             lappend codes $code
         }
         lappend errors($code) [error_pct $led $dac]
-        print [format "vsd_program_code%d_v" $code] $programming
-        print [format "vsd_display_code%d_vf%.1f_v" $code $vf] $display
+        dict set readings [list $code $vf] $led
+        lappend figures [format "vsd_program_code%d_v" $code] $programming
+        lappend figures [format "vsd_display_code%d_vf%.1f_v" $code $vf] $display
     }
-    if {[lsort -integer $codes] ne {8 63}} {
-        error "copier records for codes $codes, not 8 and 63"
+    if {[lsort -integer $codes] ne {1 8 63}} {
+        error "copier records for codes $codes, not 1, 8 and 63"
+    }
+
+    # readings settled: two windows in a row within 0.1 % of each other
+    set checked {}
+    foreach record [select $records settled 4] {
+        lassign $record code vf before led
+        set code [expr {int($code)}]
+        set key [list $code $vf]
+        if {![dict exists $readings $key] || [dict get $readings $key] != $led} {
+            error "settled record for code $code at $vf V matches no reading"
+        }
+        if {abs([error_pct $before $led]) > 0.1} {
+            error "LED current at code $code and $vf V still moves: $before then $led"
+        }
+        dict set checked $key 1
+    }
+    if {[dict size $checked] != [dict size $readings]} {
+        error "[dict size $checked] of [dict size $readings] readings checked for settling"
+    }
+
+    # writes of the other row: both lines swing, the latch takes the new level
+    set windows {}
+    foreach record [select $records write 9] {
+        lassign $record code window supply data_before data_end data_b_before data_b_end q_before q_after
+        set code [expr {int($code)}]
+        set window [expr {int($window)}]
+        if {$supply <= 0} {
+            error "no supply at the write of code $code, window $window"
+        }
+        set data_swing [expr {$data_end - $data_before}]
+        set data_b_swing [expr {$data_b_end - $data_b_before}]
+        if {abs($data_swing) < 0.95 * $supply || abs($data_b_swing) < 0.95 * $supply
+            || $data_swing * $data_b_swing > 0} {
+            error "data and data_b do not swing by the supply at the write of code $code, window $window"
+        }
+        set written [expr {$data_end > 0.5 * $supply}]
+        set before [expr {$q_before > 0.5 * $supply}]
+        set after [expr {$q_after > 0.5 * $supply}]
+        if {abs($q_after - $q_before) < 0.9 * $supply || $after != $written || $before == $written} {
+            error "the other row's latch does not flip at the write of code $code, window $window"
+        }
+        dict set windows [list $code $window] 1
+    }
+    foreach code $codes {
+        foreach window {0 1} {
+            if {![dict exists $windows [list $code $window]]} {
+                error "no write of the other row in window $window of code $code"
+            }
+        }
+    }
+
+    foreach {name value} $figures {
+        print $name $value
     }
     foreach code $codes {
         print error_code${code}_pct [worst $errors($code)]
@@ -248,16 +307,48 @@ proc figures::vf {records} {
     print change_pct [change_pct $high $low]
 }
 
-# monitor POINT VTEST IMON IPIXEL; every point is printed, the worst last
+# monitor POINT VTEST IMON IPIXEL; display POINT CODE IDISPLAY. Every point is
+# printed, the worst last, and then each reading against the display current
+# of its point, which must be there for codes 8 and 63.
 proc figures::monitor {records} {
     set errors {}
+    set readings {}
     foreach record [select $records monitor 4] {
         lassign $record point vtest mon pixel
-        set value [error_pct $mon $pixel]
-        lappend errors $value
+        lappend errors [error_pct $mon $pixel]
+        dict set readings [expr {int($point)}] $mon
+    }
+
+    set display_errors {}
+    set points {}
+    set codes {}
+    foreach record [select $records display 3] {
+        lassign $record point code current
+        set point [expr {int($point)}]
+        if {![dict exists $readings $point]} {
+            error "display current for point $point, which has no reading"
+        }
+        if {$point in $points} {
+            error "two display currents for point $point"
+        }
+        lappend points $point
+        lappend codes [expr {int($code)}]
+        lappend display_errors [error_pct [dict get $readings $point] $current]
+    }
+    foreach code {8 63} {
+        if {$code ni $codes} {
+            error "no display current at code $code"
+        }
+    }
+
+    foreach value $errors {
         print error_pct $value
     }
     print worst_error_pct [worst $errors]
+    foreach value $display_errors {
+        print display_error_pct $value
+    }
+    print worst_display_error_pct [worst $display_errors]
 }
 
 # done TDONE; reading K TON TOFF IMON; pixel K ROW VSELECT IPIXEL. Each of the

@@ -10,12 +10,19 @@ biolux-column: monitor reading against the selected pixel
 * Each reading is taken 42.5 us after the selection, since monl takes up to
 * 25 us to charge from 0 V at code 8. The pixel's current is the current into
 * its own supply pin.
+*
+* At the points with codes 8 and 63 the same current is also read over the
+* 1 us before the selection, while a bench probe holds led0 at vtest in place
+* of an LED. That is the current the pixel drives in display mode, which the
+* reading must match. The probe lets go of led0 during the edge of mon_sel_b,
+* so the node never floats and the whole current then flows into monl.
 
 .include ../spice/column.spice
 .include models/row_driver.spice
 
 .param vlogic=1.8
 .param tpoints=335u tperiod=60u
+.param tedge=10n twrite=250n tdelay=4n
 
 * ---------------------------------------------------------------------------
 * Supplies, reference and tester
@@ -73,6 +80,13 @@ cload col 0 1p
 xpixel0 vdd_pixel0 0 col vcas data data_b monl led0 prog_gate_b0 prog_dummy0 prog_col_b0 write0
 + mon_sel_b0 pixel
 
+* Probe on led0, 100 Ohm to vtest while hold is 1 and exactly no current at 0.
+* hold rises with row 0's first slot and then follows mon_sel_b0, edges
+* included.
+vhold_start hold_start 0 pwl(0 -1 {tpoints} -1 {tpoints+tedge} 0)
+vhold hold hold_start pulse(1 0 {tpoints+16u} {tedge} {tedge} {43u-tedge} {tperiod} 9)
+bhold led0 vtest i = 10m * v(hold) * (v(led0) - v(vtest))
+
 xpixel1 vdd 0 col vcas data data_b monl led1 prog_gate_b1 prog_dummy1 prog_col_b1 write1
 + mon_sel_b1 pixel
 xpixel2 vdd 0 col vcas data data_b monl led2 prog_gate_b2 prog_dummy2 prog_col_b2 write2
@@ -107,15 +121,17 @@ xpixel15 vdd 0 col vcas data data_b monl led15 prog_gate_b15 prog_dummy15 prog_c
 * ---------------------------------------------------------------------------
 * Row drivers
 * ---------------------------------------------------------------------------
-* Row 0's strobes repeat every period: programming slot, dark write at its
-* start, first bit at its end, then the monitor selection.
+* Row 0's strobes repeat every period with the row driver's timing:
+* programming slot, dark write at its start, first bit at its end, then the
+* monitor selection. Each edge starts where the row driver's does.
 
-vgate0 ngate0 0 pulse({vdd} 0 {tpoints+0.5u} 1n 1n 13u {tperiod} 9)
-vdummy0 ndummy0 0 pulse({vdd} 0 {tpoints+13.505u} 1n 1n {tperiod-13.005u} {tperiod} 9)
-vcol0 ncol0 0 pulse({vdd} 0 {tpoints+0.5u} 1n 1n 13.5u {tperiod} 9)
-vwrite0_dark nwrite0a 0 pulse(0 {vdd} {tpoints+50n} 1n 1n 400n {tperiod} 9)
-vwrite0_bit nwrite0 nwrite0a pulse(0 {vdd} {tpoints+14.05u} 1n 1n 400n {tperiod} 9)
-vsel0 nsel0 0 pulse({vdd} 0 {tpoints+16u} 1n 1n 43u {tperiod} 9)
+vgate0 ngate0 0 pulse({vdd} 0 {tpoints+0.5u} {tedge} {tedge} {13u-tedge} {tperiod} 9)
+vdummy0 ndummy0 0 pulse({vdd} 0 {tpoints+13.5u+tedge+tdelay} {tedge} {tedge}
++ {tperiod-13u-2*tedge-tdelay} {tperiod} 9)
+vcol0 ncol0 0 pulse({vdd} 0 {tpoints+0.5u} {tedge} {tedge} {13.5u-tedge} {tperiod} 9)
+vwrite0_dark nwrite0a 0 pulse(0 {vdd} {tpoints+50n} {tedge} {tedge} {twrite-tedge} {tperiod} 9)
+vwrite0_bit nwrite0 nwrite0a pulse(0 {vdd} {tpoints+14.05u} {tedge} {tedge} {twrite-tedge} {tperiod} 9)
+vsel0 nsel0 0 pulse({vdd} 0 {tpoints+16u} {tedge} {tedge} {43u-tedge} {tperiod} 9)
 rgate0 ngate0 prog_gate_b0 1k
 rdummy0 ndummy0 prog_dummy0 1k
 rcol0 ncol0 prog_col_b0 1k
@@ -156,6 +172,15 @@ foreach point 0 1 2 3 4 5 6 7 8
   meas tran vtest_level find v(vtest) at=$&tread
   let isunk = -imon
   echo "monitor $point $&vtest_level $&isunk $&ipixel" >> measured.txt
+end
+
+* display current over the 1 us before each selection at codes 8 and 63
+foreach point 0 4 5 6 7 8
+  let code = 8 + 55*(($point eq 4) + ($point eq 6) + ($point eq 8))
+  let tselect = 335u + $point*60u + 16u
+  let tfrom = tselect - 1u
+  meas tran idisplay avg i(vpixel0) from=$&tfrom to=$&tselect
+  echo "display $point $&code $&idisplay" >> measured.txt
 end
 .endc
 

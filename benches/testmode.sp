@@ -110,7 +110,8 @@ rtest ntest test 1k
 * ---------------------------------------------------------------------------
 * Row drivers
 * ---------------------------------------------------------------------------
-* 0 to 5 V strobes with 1 ns edges through the driver's 1 kOhm. Undecided
+* 0 to 5 V strobes with 10 ns edges through the driver's 1 kOhm, and writes
+* cut to 250 ns by benches/testmode_top.sv, the datasheet's limits. Undecided
 * outputs before reset give the idle level of each strobe.
 
 abridge_gate [d_gate0 d_gate1 d_gate2 d_gate3 d_gate4 d_gate5 d_gate6 d_gate7 d_gate8 d_gate9 d_gate10 d_gate11 d_gate12 d_gate13 d_gate14 d_gate15]
@@ -123,8 +124,8 @@ abridge_write [d_write0 d_write1 d_write2 d_write3 d_write4 d_write5 d_write6 d_
 + [nwrite0 nwrite1 nwrite2 nwrite3 nwrite4 nwrite5 nwrite6 nwrite7 nwrite8 nwrite9 nwrite10 nwrite11 nwrite12 nwrite13 nwrite14 nwrite15] row_low
 abridge_sel [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15]
 + [nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15] row_high
-.model row_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=1n t_fall=1n)
-.model row_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+.model row_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=10n t_fall=10n)
+.model row_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10n t_fall=10n)
 rgate0 ngate0 prog_gate_b0 1k
 rdummy0 ndummy0 prog_dummy0 1k
 rcol0 ncol0 prog_col_b0 1k

@@ -53,13 +53,23 @@ module testmode_top (
         .done        (done)
     );
 
+    // The row drivers cut every write to 250 ns from its rising edge, the
+    // shortest write that the datasheet allows, so that the latches are
+    // written at the worst timing and not at the sequencer's 300 and 400 ns.
+    logic write_cut = 1'b0;
+
+    always @(posedge write) begin
+        write_cut = 1'b1;
+        #250 write_cut = 1'b0;
+    end
+
     // row drivers, idle levels off the addressed row
     always_comb begin
         for (int r = 0; r < 16; r++) begin
             gate_rows[r]   = (row == r) ? prog_gate_b : 1'b1;
             dummy_rows[r]  = (row == r) ? prog_dummy  : 1'b0;
             column_rows[r] = (row == r) ? prog_col_b  : 1'b1;
-            write_rows[r]  = (row == r) ? write       : 1'b0;
+            write_rows[r]  = (row == r) ? write_cut   : 1'b0;
             select_rows[r] = !(mon_sel && mon_row == r);
         end
     end

@@ -48,13 +48,15 @@ test column-overhead "supply current less LED current, sign of the sources" -bod
 
 test copier-worst "error of largest magnitude, with its sign" -body {
     set found [figures_of copier copier_known.txt]
-    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
-} -result {1 1}
+    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0] \
+        [near [dict get $found error_code1_pct] -2.5]
+} -result {1 1 1}
 
 test copier-order "the same worst in the other order" -body {
     set found [figures_of copier copier_reordered.txt]
-    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0]
-} -result {1 1}
+    list [near [dict get $found error_code8_pct] 1.0] [near [dict get $found error_code63_pct] -2.0] \
+        [near [dict get $found error_code1_pct] -2.5]
+} -result {1 1 1}
 
 test tile-codes "one error for each code, with its sign" -body {
     set found [figures_of tile tile_known.txt]
@@ -86,6 +88,17 @@ test monitor-points "every point printed, worst by magnitude" -body {
     set points [dict get $found error_pct]
     list [llength $points] [near [lindex $points 0] 0.8] [near [dict get $found worst_error_pct] -1.0]
 } -result {3 1 1}
+
+test monitor-display "reading against the display current of its point, worst by magnitude" -body {
+    set found [figures_of monitor monitor_known.txt]
+    set points [dict get $found display_error_pct]
+    list [llength $points] [near [lindex $points 0] -1.17647] [near [lindex $points 1] 0.507614] \
+        [near [dict get $found worst_display_error_pct] -1.17647]
+} -result {2 1 1 1}
+
+test monitor-display-order "the same worst display error in the other order" -body {
+    near [dict get [figures_of monitor monitor_reordered.txt] worst_display_error_pct] -1.17647
+} -result 1
 
 test loop-margin "phase margin is 180 plus the phase at unity gain" -body {
     near [dict get [figures_of loop loop_known.txt] phase_margin_deg] 55.0
@@ -127,6 +140,16 @@ foreach {name bench file} {
     wrong-bench vf wrong_bench.txt
     missing-record droop wrong_bench.txt
     missing-pixels column column_short.txt
+    copier-no-code1 copier copier_no_code1.txt
+    copier-unsettled copier copier_unsettled.txt
+    copier-unchecked copier copier_unchecked.txt
+    copier-no-write copier copier_no_write.txt
+    copier-data-still copier copier_data_still.txt
+    copier-latch-kept copier copier_latch_kept.txt
+    monitor-no-display monitor monitor_no_display.txt
+    monitor-no-code63 monitor monitor_no_code63.txt
+    monitor-display-orphan monitor monitor_display_orphan.txt
+    monitor-display-twice monitor monitor_display_twice.txt
     tile-no-code8 tile tile_no_code8.txt
     tile-twice tile tile_twice.txt
     startup-missing-file startup no_such_file.data

@@ -93,6 +93,12 @@ corner, three runs at a time, outside CI), written to doc/edges.md:
 
     make edges
 
+The copier error with another row's latch written at points across a row
+slot (codes 1 and 8 at every corner, outside CI), and the write window that
+follows from it, written to doc/write_window.md:
+
+    make window
+
 The benches at the crossed corners (process, supply, temperature and
 passives taken to opposite ends, outside CI), written to doc/crossings.md:
 

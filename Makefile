@@ -16,7 +16,6 @@ CURVES   := curves/column_curves.toml
 JOBS     ?= 3
 SHELL    := /bin/bash
 
-
 all: netlists logic
 
 # ---------------------------------------------------------------------------

@@ -124,7 +124,25 @@ proc edges::verdict {largest what} {
     if {$largest eq {}} {
         return "No edge time keeps $what within -3 to 3 % at every corner."
     }
-    return "The largest edge time up to which $what stays within -3 to 3 % at every\ncorner is $largest ns."
+    return "The largest edge time up to which $what stays within -3 to 3 % at every corner is $largest ns."
+}
+
+# words of a paragraph in lines of at most 76 characters
+proc edges::wrap {text} {
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq {}} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
 }
 
 proc edges::document {values command date} {
@@ -158,8 +176,7 @@ was written by `make edges` on $date, which ran
 
 " [table $values] "
 
-$verdict
-$verdict_code1
+[wrap "$verdict $verdict_code1"]
 "]
 }
 

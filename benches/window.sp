@@ -12,8 +12,8 @@ biolux-column: copier error with another row's latch written in the slot
 *
 * The DAC current is averaged over the 1 us before the gate is sampled, as in
 * the copier bench. At code 1 the LED takes about 10 us to charge its 85 fF
-* after the enable write, so its current is averaged over two windows, 8.5 us
-* and 12.5 us after that write.
+* after the enable write, and longer at fs with the pad's capacitance, so its
+* current is averaged over two windows, 12.5 us and 16.5 us after that write.
 
 .include ../spice/column.spice
 .include models/led.spice
@@ -30,7 +30,7 @@ biolux-column: copier error with another row's latch written in the slot
 .param code=1
 .param write_at=100u
 .param lead=50n
-.param t0=110u tother=95u tend=139u
+.param t0=110u tother=95u tend=143u
 .csparam write_at_value={write_at}
 
 * ---------------------------------------------------------------------------
@@ -68,8 +68,8 @@ rcode5 ncode5 code5 1k
 vpre npre 0 pulse({vlogic} 0 {tother+3u} 1n 1n 11u 15u 2)
 rpre npre pre 1k
 
-* pwm high from rise, low again at 28.2 us for the falling data edge
-vpwm_bit npwm_bit 0 pwl(0 0 {rise} 0 {rise+1n} {vlogic} {t0+28.2u} {vlogic} {t0+28.2u+1n} 0)
+* pwm high from rise, low again at 32.2 us for the falling data edge
+vpwm_bit npwm_bit 0 pwl(0 0 {rise} 0 {rise+1n} {vlogic} {t0+32.2u} {vlogic} {t0+32.2u+1n} 0)
 vpwm_drop npwm npwm_bit pwl(0 0 {drop_from} 0 {drop_from+1n} {-vlogic} {drop_to} {-vlogic} {drop_to+1n} 0)
 rpwm npwm pwm 1k
 
@@ -123,21 +123,21 @@ let q_own = v(xpixel.q)/v(vdd)
 
 * currents
 meas tran idac avg isink from=122.4u to=123.4u
-meas tran iled_early avg i(vled) from=132.5u to=133.5u
-meas tran iled_late avg i(vled) from=136.5u to=137.5u
+meas tran iled_early avg i(vled) from=136.5u to=137.5u
+meas tran iled_late avg i(vled) from=140.5u to=141.5u
 
 * data edges, from pwm at half vlogic to 95 % of the swing
 meas tran vlogic_level find v(vddl) at=109u
 let half = vlogic_level/2
 meas tran data_rise trig v(pwm) val=$&half rise=1 td=110u targ data_level val=0.95 rise=1 td=110u
 meas tran data_b_fall trig v(pwm) val=$&half rise=1 td=110u targ data_b_level val=0.05 fall=1 td=110u
-meas tran data_fall trig v(pwm) val=$&half fall=1 td=138u targ data_level val=0.05 fall=1 td=138u
-meas tran data_b_rise trig v(pwm) val=$&half fall=1 td=138u targ data_b_level val=0.95 rise=1 td=138u
+meas tran data_fall trig v(pwm) val=$&half fall=1 td=142u targ data_level val=0.05 fall=1 td=142u
+meas tran data_b_rise trig v(pwm) val=$&half fall=1 td=142u targ data_b_level val=0.95 rise=1 td=142u
 
 * latches, as fractions of vdd
 meas tran other_before find q_other at=109.9u
-meas tran other_after find q_other at=137.5u
-meas tran own_after find q_own at=137.5u
+meas tran other_after find q_other at=141.5u
+meas tran own_after find q_own at=141.5u
 
 echo "bench window" > measured.txt
 echo "window $&code_applied $&write_at_value $&idac $&iled_early $&iled_late $&data_rise $&data_b_fall $&data_fall $&data_b_rise $&other_before $&other_after $&own_after" >> measured.txt

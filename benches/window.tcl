@@ -12,8 +12,8 @@ namespace eval window {
     # added error allowed at code 1, in %
     variable budget 0.3
 
-    # write timing in us: data leads the pulse by the gap, and a 250 ns pulse
-    # with 10 ns edges is low again 260 ns after it starts
+    # write timing in us: data leads the pulse by the gap (the deck's lead),
+    # and a 250 ns pulse with 10 ns edges is low again 260 ns after it starts
     variable gap     0.05
     variable pulse   0.26
     variable slot    15.0
@@ -325,6 +325,28 @@ proc window::writes {end start} {
     return [list $first $second]
 }
 
+# The window one swept point narrower at each end, {} where a part would
+# then be empty
+proc window::narrower {end start} {
+    variable points
+    variable pulse
+    set times [lmap time [lsort -real $points] {key $time}]
+    set last [lsearch -exact $times [key [expr {$end - $pulse}]]]
+    set first [lsearch -exact $times [key $start]]
+    if {$last < 0 || $first < 0} {
+        error "window edges $end and $start are not swept points"
+    }
+    set safe_end {}
+    if {$last > 0} {
+        set safe_end [key [expr {[lindex $times [expr {$last - 1}]] + $pulse}]]
+    }
+    set safe_start {}
+    if {$first < [llength $times] - 1} {
+        set safe_start [lindex $times [expr {$first + 1}]]
+    }
+    return [list $safe_end $safe_start]
+}
+
 # ---------------------------------------------------------------------------
 # Document
 # ---------------------------------------------------------------------------
@@ -463,10 +485,10 @@ proc window::document {table command date elapsed} {
 A frame holds more latch writes than row slots, so the bit-planes of other
 rows are written inside the slot of the row being programmed. A write swings
 data, data_b and one row's q and qb by the full supply, and col picks up part
-of that. While the precharge buffer holds col (the slot's first 3 us) and
-after the gate sample (13.5 us) the kick does not reach the held gate. In
-between, the DAC alone sets the gate, and whatever of the kick has not
-decayed by the sample is held. The window is derived at code 1 (31 nA), where
+of that. While the precharge buffer holds col (the slot's first 3 us), it
+restores col, and after the gate sample (13.5 us) the held gate is cut off
+from col. In between, the DAC alone sets the gate, and whatever of the kick
+has not decayed by the sample is held. The window is derived at code 1 (31 nA), where
 a kick costs most and decays slowest.
 
 ## 1. Bench
@@ -482,7 +504,7 @@ write at $reference us, past the end of the run, is the reference.
 
 The copier error is pixel a's LED current against the DAC's own current,
 both averaged over 1 us: the DAC's over the 1 us before the gate sample, the
-LED's 22.5 us into the slot, and again 26.5 us into the slot to check that
+LED's 26.5 us into the slot, and again 30.5 us into the slot to check that
 it has settled (LED drift). The added error is the error with the write less
 the reference's error at the same corner and code. A run fails when it has
 no complete record, when pixel b's latch did not take the write (or, in the
@@ -527,8 +549,9 @@ at code 8. The write end is the end of the pulse's falling edge.
 
 A write before the DAC-only phase leaves data at 1 through the gate sample,
 whereas the reference raises data only after the sample. Part of the added
-error of such a write, and all of it at the earliest points, therefore comes
-from data's own coupling to the held gate rather than from the write.
+error of such a write therefore comes from data's own coupling to the held
+gate rather than from the write, which is why the added error does not fall
+to zero for writes early in the slot.
 "
     if {[llength $failed]} {
         append text "
@@ -547,17 +570,19 @@ the earliest swept write start after the gate sample, such that every swept
 write from the slot's start up to that end, and from that start to the
 slot's end, is within the budget. A failed run ends a part.
 
+With 10 ns strobe edges, prog_gate_b starts to rise at 13.5 us and
+prog_dummy has finished falling at 13.524 us.
+
 A write takes $lead ns for its data and then its $length ns pulse, so writes
 follow each other every $cycle ns. The slowest data edge of section 2 is
-[format %.2f $slowest] ns. The bench has two pixels on the data lines, and the
-column's other fourteen add about 50 fF (3.5 fF of extracted wiring a pixel,
-a hand estimate), which would lengthen the edge about threefold. The first
-part also holds the row's own dark write, and the second its first bit,
-which must start after prog_col_b has risen (14.0 us). The following table
-gives the window and the number of other rows' writes that fit in it, for
-each corner alone and for every corner at once. Only the last row is the
-window, since a corner whose early DAC-only writes stay within the budget
-extends its own first part into that phase.
+[format %.2f $slowest] ns. The bench has two pixels on the data lines, and
+the column's other fourteen add about 50 fF (3.5 fF of extracted wiring a
+pixel, a hand estimate), which would lengthen the edge a few times over and
+still leave it far inside the gap. The first part also holds the row's own
+dark write, and the second its first bit, which must start after prog_col_b
+has risen (14.0 us). The following table gives the window and the number of
+other rows' writes that fit in it, for each corner alone and for every
+corner at once. The last row is the window.
 
 [window_table $added]
 "
@@ -569,10 +594,18 @@ every corner holds only the other part.
     } else {
         append text "
 Over every corner, other rows can be written up to [us $end] us and from
-[us $start] us (data changing from [us [expr {$start - $gap}]] us), which
-gives [expr {$first + $second}] writes of other rows a slot ($first in the first part and $second in
-the second) beside the row's own two.
+[us $start] us, with data changing from [us [expr {$start - $gap}]] us. This gives
+[expr {$first + $second}] writes of other rows a slot beside the row's own two, $first in the first
+part and $second in the second.
 "
+        lassign [narrower $end $start] safe_end safe_start
+        if {$safe_end ne {} && $safe_start ne {}} {
+            lassign [writes $safe_end $safe_start] safe_first safe_second
+            append text "
+With each part one swept point narrower, up to [us $safe_end] us and from
+[us $safe_start] us, [expr {$safe_first + $safe_second}] writes of other rows fit ($safe_first and $safe_second).
+"
+        }
     }
     return $text
 }

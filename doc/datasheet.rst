@@ -220,9 +220,11 @@ gate sampled at 13.5 us, the pixel released and the precharge buffer back
 on col at 14 us, and the first PWM bit written from 14.0 to 14.5 us.
 
 The edge requirement comes from the sweep of the copier error against edge
-time ("Copier error against row-strobe edge time", schematic pixel). Every
-corner holds with 10 ns edges (2.35 % at code 8, ff), and 20 ns edges miss
-at ff (3.08 %). The power-up time covers the worst start-up of 44.6 us (fs,
+time ("Copier error against row-strobe edge time", extracted pixel, 250 ns
+writes and writes of another row in each slot). Codes 8 and 63 hold at every
+corner with 10 ns edges (2.00 % at code 8, ff) and with 20 ns edges (2.65 %),
+and 50 ns edges miss at ff (3.09 %). Code 1 holds at every corner only with
+1 ns edges (2.37 % at ff) and gives 5.16 % at ff with 10 ns edges. The power-up time covers the worst start-up of 44.6 us (fs,
 1 us supply ramp).
 
 7. Test mode

@@ -30,10 +30,18 @@ test edges-largest "largest edge time passing at every corner, for each set of r
 
 test edges-document "both verdicts, and the pixel named as extracted" -body {
     set text [edges::document $values "signoff sim" "today"]
-    list [string match "*codes 8 and 63 stays within -3 to 3 % at every\ncorner is 1 ns.*" $text] \
+    set text [string map {\n " "} $text]
+    list [string match "*codes 8 and 63 stays within -3 to 3 % at every corner is 1 ns.*" $text] \
         [string match "*No edge time keeps the error at code 1 within*" $text] \
         [string match "*pixel's extracted layout*" $text]
 } -result {1 1 1}
+
+test edges-wrap "a paragraph in lines of at most 76 characters, no word lost" -body {
+    set text [string repeat "word " 40]
+    set lines [split [edges::wrap $text] \n]
+    list [llength $lines] [tcl::mathfunc::max {*}[lmap line $lines {string length $line}]] \
+        [llength [regexp -all -inline {\S+} [join $lines " "]]]
+} -result {3 74 40}
 
 test edges-garbled "a garbled value is an error" -body {
     edges::read_values [file join $cases edges_garbled.csv]

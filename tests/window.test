@@ -123,6 +123,14 @@ test window-writes "writes of other rows in each part" -body {
     list [window::writes 3.06 13.6] [window::writes 3.26 13.55] [window::writes 3.1 14.6]
 } -result {{8 3} {9 3} {9 0}}
 
+test window-narrower "the window one swept point narrower at each end" -body {
+    list [window::narrower 3.06 13.6] [window::narrower 1.26 14.6]
+} -result {{2.76 14.6} {{} {}}}
+
+test window-narrower-unswept "edges that are not swept points are an error" -body {
+    window::narrower 3.1 13.6
+} -returnCodes error -match glob -result "*not swept points"
+
 test window-failed-narrows "a failed run ends its part and is listed" -body {
     set table [window::read_table [case window_table_failed.txt]]
     set added [window::added $table]
@@ -133,7 +141,7 @@ test window-failed-narrows "a failed run ends its part and is listed" -body {
 test window-document-failed "the document lists failed runs" -body {
     set text [window::document [window::read_table [case window_table_failed.txt]] command date "1 min 0 s"]
     list [regexp {tt, code 1, write at 2\.8 us: no run} $text] [regexp {\| 2\.800 +\| 3\.060 +\| failed } $text] \
-        [regexp {up to 2\.760 us and from\s+13\.600 us \(data changing from 13\.550 us\), which\s+gives 10 writes} $text]
+        [regexp {up to 2\.760 us and from\s+13\.600 us, with data changing from 13\.550 us\. This gives\s+10 writes} $text]
 } -result {1 1 1}
 
 test window-table-garbled "a garbled value is an error" -body {

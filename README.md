@@ -88,8 +88,9 @@ a capm.10 failure reported only at the end):
 
 .ci/run installs what the tests use and calls `make test`.
 
-The copier error against row-strobe edge time (1, 5, 10 and 20 ns at every
-corner, three runs at a time, outside CI), written to doc/edges.md:
+The copier error against row-strobe edge time (1, 5, 10, 20 and 50 ns at
+every corner, JOBS runs at a time with 3 by default, outside CI), written to
+doc/edges.md:
 
     make edges
 

@@ -50,7 +50,6 @@ was written by `make edges` on 2026-12-23 03:15 UTC, which ran
 | 50        | sf     | 1.436            | yes           | 0.314             | yes            | 4.015            | no            |
 | 50        | fs     | 2.663            | yes           | 0.717             | yes            | 6.378            | no            |
 
-The largest edge time up to which the error at codes 8 and 63 stays within -3 to 3 % at every
-corner is 20 ns.
-The largest edge time up to which the error at code 1 stays within -3 to 3 % at every
-corner is 1 ns.
+The largest edge time up to which the error at codes 8 and 63 stays within
+-3 to 3 % at every corner is 20 ns. The largest edge time up to which the
+error at code 1 stays within -3 to 3 % at every corner is 1 ns.

@@ -16,9 +16,9 @@ strobes with 10 ns edges) and enables it with its first bit. Pixel b, on the
 same column lines, stands for another row. It is programmed at the same code
 in the slot before, with its latch set to 0, and is written with a 1 by one
 250 ns pulse with 10 ns edges at a time (write start) counted from the start
-of pixel a's slot. pwm rises 50 ns before the pulse, so that data and data_b swing
-by the full supply just before the write. The run with the write at
-100 us, past the end of the run, is the reference.
+of pixel a's slot. pwm rises 50 ns before the pulse, so that data and
+data_b swing by the full supply just before the write. The run with the
+write at 100 us, past the end of the run, is the reference.
 
 The copier error is pixel a's LED current against the DAC's own current,
 both averaged over 1 us: the DAC's over the 1 us before the gate sample, the
@@ -30,13 +30,17 @@ reference, changed), when pixel a is not enabled, when data or data_b take
 longer than the gap to reach 95 % of their swing, or when the LED drifts by
 more than 0.03 %.
 
+The deck tightens ngspice's reltol to 1e-5 and its charge tolerance to
+1e-18 C, since the defaults scatter the charge left on the held gate by up
+to 0.2 % at code 1 (design note "Sampled charge and ngspice's tolerances").
+
 Every figure comes from the extracted pixel at both sites, with the column
-edge from its schematics. The runs were made by `make window` on 2026-12-23 01:43 UTC,
+edge from its schematics. The runs were made by `make window` on 2026-12-23 03:30 UTC,
 which ran
 
-    signoff sim curves/column_curves.toml window --corner tt,ss,ff,sf,fs --at code=1,8 --at write_at=0.6u,2.5u,2.8u,2.9u,3.0u,3.1u,5u,8u,11u,13.5u,13.55u,13.575u,13.6u,14.6u,100u --samples 0 -j 2 --out build/window
+    signoff sim curves/column_curves.toml window --corner tt,ss,ff,sf,fs --at code=1,8 --at write_at=0.6u,2.5u,2.8u,2.9u,3.0u,3.1u,5u,8u,11u,13.5u,13.55u,13.575u,13.6u,14.6u,100u --samples 0 -j 5 --out build/window
 
-in 22 min 33 s of wall time.
+in 13 min 27 s of wall time.
 
 ## 2. Reference
 
@@ -45,58 +49,78 @@ all the runs at each corner and code are given in the following table.
 
 | Corner | Code | Copier error (%) | LED drift (%) | Slowest data edge (ns) |
 |--------|------|------------------|---------------|------------------------|
-| tt     | 1    | +2.175           | +0.0016       | 1.5                    |
-| tt     | 8    | +0.930           | +0.0000       | 1.5                    |
-| ss     | 1    | +1.158           | +0.0055       | 1.67                   |
-| ss     | 8    | +0.382           | +0.0000       | 1.67                   |
-| ff     | 1    | +3.964           | +0.0006       | 1.35                   |
-| ff     | 8    | +1.737           | +0.0000       | 1.35                   |
-| sf     | 1    | +1.418           | +0.0009       | 1.5                    |
-| sf     | 8    | +0.549           | -0.0004       | 1.5                    |
-| fs     | 1    | +3.058           | +0.0063       | 1.64                   |
-| fs     | 8    | +1.437           | +0.0000       | 1.64                   |
-
-Without any write, the code 1 error is outside -3 to 3 % at ff (+3.96 %), fs (+3.06 %).
-The specification holds the copier error at codes 8 and 63.
+| tt     | 1    | +0.588           | +0.0092       | 1.50                   |
+| tt     | 8    | +0.316           | +0.0000       | 1.50                   |
+| ss     | 1    | +0.286           | +0.0250       | 1.68                   |
+| ss     | 8    | +0.165           | +0.0000       | 1.68                   |
+| ff     | 1    | +1.152           | +0.0052       | 1.35                   |
+| ff     | 8    | +0.587           | +0.0000       | 1.35                   |
+| sf     | 1    | +0.409           | +0.0045       | 1.50                   |
+| sf     | 8    | +0.229           | +0.0000       | 1.50                   |
+| fs     | 1    | failed           | -             | -                      |
+| fs     | 8    | +0.423           | +0.0000       | 1.64                   |
 
 ## 3. Added error
 
 The following tables give the added error against write time at code 1 and
 at code 8. The write end is the end of the pulse's falling edge.
 
-| Write start (us) | Write end (us) | tt    | ss     | ff     | sf     | fs    |
-|------------------|----------------|-------|--------|--------|--------|-------|
-| 0.600            | 0.860          | 0.286 | 0.02   | 0.071  | 0.097  | 0.108 |
-| 2.500            | 2.760          | 0.077 | -0.0   | 0.06   | 0.065  | 0.086 |
-| 2.800            | 3.060          | 0.098 | -0.028 | 0.07   | 0.054  | 0.29  |
-| 2.900            | 3.160          | 0.124 | 0.039  | -0.029 | -0.088 | 0.309 |
-| 3.000            | 3.260          | 0.262 | 0.157  | 0.258  | 0.301  | 0.289 |
-| 3.100            | 3.360          | 0.388 | 0.123  | 0.28   | 0.295  | 0.543 |
-| 5.000            | 5.260          | 0.516 | 0.245  | 0.435  | 0.426  | 0.692 |
-| 8.000            | 8.260          | 1.128 | 0.861  | 1.076  | 0.978  | 1.42  |
-| 11.000           | 11.260         | 3.449 | 3.108  | 3.426  | 3.004  | 4.061 |
-| 13.500           | 13.760         | 2.447 | 0.87   | 4.395  | 1.672  | 3.644 |
-| 13.550           | 13.810         | 0.276 | 0.054  | 0.259  | 0.177  | 0.471 |
-| 13.575           | 13.835         | 0.0   | 0.0    | 0.0    | 0.0    | 0.0   |
-| 13.600           | 13.860         | 0.0   | 0.0    | 0.0    | 0.0    | 0.0   |
-| 14.600           | 14.860         | 0.0   | 0.0    | 0.0    | 0.0    | 0.0   |
+| Write start (us) | Write end (us) | tt     | ss     | ff     | sf     | fs     |
+|------------------|----------------|--------|--------|--------|--------|--------|
+| 0.600            | 0.860          | +0.208 | +0.174 | +0.240 | +0.175 | failed |
+| 2.500            | 2.760          | +0.171 | +0.132 | +0.203 | +0.143 | failed |
+| 2.800            | 3.060          | +0.176 | +0.138 | +0.191 | +0.147 | failed |
+| 2.900            | 3.160          | +0.168 | +0.130 | +0.216 | +0.143 | failed |
+| 3.000            | 3.260          | +0.183 | +0.142 | +0.222 | +0.157 | failed |
+| 3.100            | 3.360          | +0.179 | +0.139 | +0.216 | +0.154 | failed |
+| 5.000            | 5.260          | +0.126 | +0.075 | +0.174 | +0.111 | failed |
+| 8.000            | 8.260          | +0.067 | +0.052 | +0.108 | +0.036 | failed |
+| 11.000           | 11.260         | +0.425 | +0.383 | +0.463 | +0.350 | failed |
+| 13.500           | 13.760         | +0.238 | +0.137 | +0.471 | +0.192 | failed |
+| 13.550           | 13.810         | +0.105 | +0.067 | +0.145 | +0.074 | failed |
+| 13.575           | 13.835         | +0.000 | +0.000 | +0.000 | +0.000 | failed |
+| 13.600           | 13.860         | +0.000 | +0.000 | +0.000 | +0.000 | failed |
+| 14.600           | 14.860         | +0.000 | +0.000 | +0.000 | +0.000 | failed |
 
-| Write start (us) | Write end (us) | tt    | ss    | ff     | sf    | fs     |
-|------------------|----------------|-------|-------|--------|-------|--------|
-| 0.600            | 0.860          | 0.006 | 0.046 | 0.063  | 0.047 | 0.049  |
-| 2.500            | 2.760          | 0.006 | 0.046 | 0.063  | 0.047 | 0.056  |
-| 2.800            | 3.060          | 0.019 | 0.081 | -0.046 | 0.085 | 0.037  |
-| 2.900            | 3.160          | 0.019 | 0.077 | -0.013 | 0.084 | 0.033  |
-| 3.000            | 3.260          | 0.034 | 0.048 | 0.1    | 0.086 | 0.016  |
-| 3.100            | 3.360          | 0.019 | 0.081 | 0.139  | 0.073 | -0.019 |
-| 5.000            | 5.260          | 0.019 | 0.081 | 0.003  | 0.073 | -0.019 |
-| 8.000            | 8.260          | 0.02  | 0.081 | 0.041  | 0.079 | -0.018 |
-| 11.000           | 11.260         | 0.104 | 0.163 | 0.149  | 0.178 | 0.058  |
-| 13.500           | 13.760         | 0.811 | 0.272 | 1.738  | 0.569 | 1.161  |
-| 13.550           | 13.810         | 0.053 | 0.057 | 0.138  | 0.069 | 0.052  |
-| 13.575           | 13.835         | 0.0   | 0.0   | 0.0    | -0.0  | -0.0   |
-| 13.600           | 13.860         | 0.0   | 0.0   | 0.0    | -0.0  | -0.0   |
-| 14.600           | 14.860         | 0.0   | 0.0   | 0.0    | 0.0   | 0.0    |
+| Write start (us) | Write end (us) | tt     | ss     | ff     | sf     | fs     |
+|------------------|----------------|--------|--------|--------|--------|--------|
+| 0.600            | 0.860          | +0.121 | +0.103 | +0.140 | +0.106 | +0.134 |
+| 2.500            | 2.760          | +0.120 | +0.103 | +0.140 | +0.106 | +0.135 |
+| 2.800            | 3.060          | +0.120 | +0.103 | +0.140 | +0.107 | +0.135 |
+| 2.900            | 3.160          | +0.120 | +0.103 | +0.140 | +0.106 | +0.135 |
+| 3.000            | 3.260          | +0.120 | +0.103 | +0.140 | +0.106 | +0.135 |
+| 3.100            | 3.360          | +0.121 | +0.103 | +0.139 | +0.106 | +0.134 |
+| 5.000            | 5.260          | +0.121 | +0.103 | +0.139 | +0.106 | +0.134 |
+| 8.000            | 8.260          | +0.121 | +0.103 | +0.140 | +0.106 | +0.135 |
+| 11.000           | 11.260         | +0.108 | +0.088 | +0.128 | +0.092 | +0.123 |
+| 13.500           | 13.760         | +0.093 | +0.059 | +0.146 | +0.079 | +0.113 |
+| 13.550           | 13.810         | +0.045 | +0.026 | +0.069 | +0.032 | +0.060 |
+| 13.575           | 13.835         | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| 13.600           | 13.860         | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| 14.600           | 14.860         | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+
+A write before the DAC-only phase leaves data at 1 through the gate sample,
+whereas the reference raises data only after the sample. Part of the added
+error of such a write, and all of it at the earliest points, therefore comes
+from data's own coupling to the held gate rather than from the write.
+
+The following runs failed, and their cases count as outside the budget.
+
+- fs, code 1, write at 0.6 us: LED current not settled
+- fs, code 1, write at 100 us: LED current not settled
+- fs, code 1, write at 11 us: LED current not settled
+- fs, code 1, write at 13.5 us: LED current not settled
+- fs, code 1, write at 13.55 us: LED current not settled
+- fs, code 1, write at 13.575 us: LED current not settled
+- fs, code 1, write at 13.6 us: LED current not settled
+- fs, code 1, write at 14.6 us: LED current not settled
+- fs, code 1, write at 2.5 us: LED current not settled
+- fs, code 1, write at 2.8 us: LED current not settled
+- fs, code 1, write at 2.9 us: LED current not settled
+- fs, code 1, write at 3 us: LED current not settled
+- fs, code 1, write at 3.1 us: LED current not settled
+- fs, code 1, write at 5 us: LED current not settled
+- fs, code 1, write at 8 us: LED current not settled
 
 ## 4. Window
 
@@ -107,21 +131,26 @@ the earliest swept write start after the gate sample, such that every swept
 write from the slot's start up to that end, and from that start to the
 slot's end, is within the budget. A failed run ends a part.
 
-A write takes 50 ns for its data, which is more than the slowest data edge
-of section 2, and then its 260 ns pulse, so writes follow each other every
-310 ns. The first part also holds the row's own dark write, and the
-second its first bit, which must start after prog_col_b has risen (14.0 us).
-The following table gives the window and the number of other rows' writes
-that fit in it, for each corner and for every corner at once.
+A write takes 50 ns for its data and then its 260 ns pulse, so writes
+follow each other every 310 ns. The slowest data edge of section 2 is
+1.68 ns. The bench has two pixels on the data lines, and the
+column's other fourteen add about 50 fF (3.5 fF of extracted wiring a pixel,
+a hand estimate), which would lengthen the edge about threefold. The first
+part also holds the row's own dark write, and the second its first bit,
+which must start after prog_col_b has risen (14.0 us). The following table
+gives the window and the number of other rows' writes that fit in it, for
+each corner alone and for every corner at once. Only the last row is the
+window, since a corner whose early DAC-only writes stay within the budget
+extends its own first part into that phase.
 
 | Corners      | Latest end, first part (us) | Earliest start, second part (us) | Writes, first part | Writes, second part | Writes a slot |
 |--------------|-----------------------------|----------------------------------|--------------------|---------------------|---------------|
-| tt           | 3.260                       | 13.550                           | 9                  | 3                   | 12            |
-| ss           | 5.260                       | 13.550                           | 15                 | 3                   | 18            |
-| ff           | 3.360                       | 13.550                           | 9                  | 3                   | 12            |
-| sf           | 3.160                       | 13.550                           | 9                  | 3                   | 12            |
-| fs           | 3.060                       | 13.575                           | 8                  | 3                   | 11            |
-| every corner | 3.060                       | 13.575                           | 8                  | 3                   | 11            |
+| tt           | 8.260                       | 13.500                           | 25                 | 4                   | 29            |
+| ss           | 8.260                       | 13.500                           | 25                 | 4                   | 29            |
+| ff           | 8.260                       | 13.550                           | 25                 | 3                   | 28            |
+| sf           | 8.260                       | 13.500                           | 25                 | 4                   | 29            |
+| fs           | none                        | none                             | 0                  | 0                   | 0             |
+| every corner | none                        | none                             | 0                  | 0                   | 0             |
 
-Over every corner, other rows can be written up to 3.060 us and from
-13.575 us, 11 writes a slot (8 and 3) beside the row's own two.
+At least one part of the window is empty at some corner, so the count for
+every corner holds only the other part.

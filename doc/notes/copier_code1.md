@@ -1,0 +1,45 @@
+# Copier error at code 1 with 10 ns row strobes
+
+## Failure
+
+With every row strobe at the datasheet's 10 ns edge, 250 ns latch writes and
+a second row written at both edges of the write window, the copier bench
+gives these errors at code 1 (31.25 nA), against the project's own row of
+-3 to 3 %. The figures come from the pixel's extracted layout with the column
+edge from its schematics, run with
+`signoff sim signoff/column.toml copier --corner tt,ss,ff,sf,fs --samples 0`.
+
+| Corner | Code 1 error (%) | Code 8 error (%) | Code 63 error (%) |
+|--------|------------------|------------------|-------------------|
+| tt     | 3.50             | 1.12             | 0.30              |
+| ss     | 2.28             | 0.59             | -0.22             |
+| ff     | 5.16             | 2.00             | 0.54              |
+| sf     | 2.59             | 0.77             | -0.24             |
+| fs     | 4.64             | 1.69             | 0.47              |
+
+Code 1 misses the row at tt, ff and fs. Codes 8 and 63 stay within their
+rows at every corner.
+
+## Cause
+
+The error is the residual charge of the gate switch, the same as in the note
+"Copier error with slow row-strobe edges". It moves the held gate by a
+voltage that hardly depends on the code, and that voltage costs gm/I of the
+current, which is largest at code 1, where the source runs in weak
+inversion. The edge sweep (document "Copier error against row-strobe edge
+time", section 1) gives 1.72 % at code 1 and tt with 1 ns edges, rising to
+3.50 % at 10 ns.
+
+The writes of the other row add little. At tt, the same deck gave 3.29 %
+with neither the second row's writes nor the extra pwm toggles, 3.40 % with
+the toggles alone and 3.50 % with both. The LED current at code 1 is settled
+when it is read. At tt it comes within 0.1 % of its final value about 2 us
+after the enable write starts, and the bench reads it over the 1 us window
+that ends 5.45 us after that, checking it against the 1 us before.
+
+## Fix
+
+None yet, and no circuit was changed. Edges of 1 ns would hold code 1 within
+the row at every corner (2.37 % at ff), but the datasheet allows 10 ns. The
+row stays open until the pixel, which is being redrawn, takes less charge
+onto the held gate at slow edges.

@@ -8,10 +8,11 @@ biolux-column: copier error at codes 8, 63 and 1, with writes of another row
 .param row_write=250n
 .param row_delay=4n
 
-* write windows of the other rows, from the slot's start: the early window
-* ends while the precharge buffer still holds col, and the late window opens
-* 50 ns after prog_dummy has finished falling
-.param tearly=2.75u
+* write windows of the other rows, from the slot's start (document "Write
+* window of a row slot"): the early window ends 5.26 us into the slot, in the
+* DAC-only phase, and the late window opens 50 ns after prog_dummy has
+* finished falling
+.param tearly=5.26u
 .param tlate={13.5u + 2*row_edge + row_delay + 50n}
 
 .param vlogic=1.8

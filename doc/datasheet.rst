@@ -21,9 +21,9 @@ biolux-column is one column of sixteen current-programmed pixels for a GaN
 micro-LED microdisplay on SKY130, with its column circuits: a 6-bit current
 DAC, a precharge buffer, three 1.8 V to 5 V level shifters and a test-mode
 monitor conveyor. Each pixel copies the DAC's current into its own cascoded
-5 V PMOS source and holds the gate voltage on a 242 fF MIM capacitor, so the
-source's threshold and mobility mismatch cancel and no per-pixel trim is
-needed. A one-bit latch in the pixel switches the LED for binary-coded PWM.
+5 V PMOS source and holds the gate voltage on 429 fF of stacked MIM
+capacitors under a vdd plate, so the source's threshold and mobility
+mismatch cancel and no per-pixel trim is needed. A one-bit latch in the pixel switches the LED for binary-coded PWM.
 
 Features:
 
@@ -300,10 +300,37 @@ from bits 0 to 4.
 ---------
 
 The pixel is drawn at 25 um by 25 um (625 um^2) with the kit's 5 V devices.
-Column lines run on metal 2 and row lines on metal 3 from edge to edge, and
-the storage capacitor lies over the PMOS well. The 2 by 4 tile measures
-50 um by 101.85 um with its supply straps. It has no DRC error in the kit's
-KLayout deck or in Magic's full rules, and matches its schematic in LVS.
+Column lines run on metal 2 and row lines on metal 3 from edge to edge. The
+copier block lies in the upper left quarter, the storage capacitor in the
+upper right, the latch in the lower right and the LED pad in the lower left.
+The storage capacitor is a cap_mim_m3_1 of 11 um by 11 um (242 fF drawn)
+with a cap_mim_m3_2 of 8.8 um by 10.6 um (187 fF) stacked on it, 429 fF in
+all between the held gate and vdd. Only the column lines on metal 2 pass
+under it, so it straddles no n-well, diffusion, tap, poly, local
+interconnect or metal 1 (capm.10, checked by `make capm`). A vdd plate on
+metal 5, the upper capacitor's top plate, covers the upper half of the cell
+(y = 12.2 um to 24.9 um) from edge to edge and joins its neighbours' into a
+vdd strap along each row of pixels.
+
+The LED pad and the pixel's other bonding figures are given in the
+following table, in um from the pixel's lower left corner.
+
+=========================================== ==================== ====
+Item                                        Value                Unit
+=========================================== ==================== ====
+LED pad, metal 5                            x 1.8 to 10.2,       um
+                                            y 1.6 to 10.0
+pad size                                    8.4 by 8.4           um
+pad to the vdd plate above it               2.2                  um
+pad to the vdd plate of the pixel below     1.7                  um
+coupling from led to the held gate          0.002                fF
+=========================================== ==================== ====
+
+The couplings onto the held gate from every switching net are given in the
+design note "Pixel under the bonded LED array" (extracted pixel). The 2 by 4
+tile measures 50 um by 101.85 um with its supply straps. Pixel and tile have
+no DRC error in the kit's KLayout deck or in Magic's full rules, match their
+schematics in LVS, and pass the capm.10 check.
 
 .. image:: images/pixel.png
 

@@ -9,7 +9,9 @@ per-pixel trim.
 
 Each pixel is a current copier. While its row is programmed, its 5 V PMOS
 source is diode-connected through the column line, sinks the DAC's current,
-and stores the resulting gate voltage on a 242 fF MIM capacitor. The source's
+and stores the resulting gate voltage on two stacked MIM capacitors (429 fF
+drawn) under a vdd plate on metal 5, so that the bonded LED array never sees
+the held gate. The source's
 own threshold and mobility therefore cancel. A PMOS cascode under the source
 keeps its drain voltage the same while programming and while driving the LED,
 and both calibration switches land on the column line, where a half-size
@@ -35,7 +37,7 @@ LED for binary-coded PWM.
 
 | Leaf | Source | Contents |
 |------|--------|----------|
-| pixel | xschem/pixel.sch | source W 1 L 4, cascode, gate switch with half-size dummy, column switch, 242 fF storage capacitor, LED-enable and monitor switches, 5 V latch |
+| pixel | xschem/pixel.sch | source W 1 L 4, cascode, gate switch with half-size dummy, column switch, stacked 242 fF and 187 fF storage capacitors, LED-enable and monitor switches, 5 V latch, LED pad on metal 5 |
 | current_dac | xschem/current_dac.sch | 6 binary-weighted cascoded NMOS bits of 31.25 nA, steered by 1.8 V logic, and a replica half |
 | bias | xschem/bias.sch | cascoded iref diode, ncasc, ntail and vcas (a PMOS diode on vdd) |
 | precharge | xschem/precharge.sch | replica pixel, five-transistor OTA in unity gain, output switch to col |
@@ -218,9 +220,15 @@ datasheet (sections 5, 7, 8 and 10).
 
 The pixel is drawn at a pitch of 25 um by 25 um by layout/pixel.tcl with
 Magic's device generators. Column lines run on metal 2 and row lines on
-metal 3 from edge to edge, so that pixels abut, and the 242 fF MIM storage
-capacitor lies over the PMOS well. The pictures below were made by
-layout/pictures.tcl (`make pictures`) from the GDS that `make layout` builds.
+metal 3 from edge to edge, so that pixels abut. The copier block lies in the
+upper left quarter, the stacked storage capacitor in the upper right over
+nothing but the column lines (capm.10), the latch in the lower right and the
+LED pad (metal 5, 8.4 um by 8.4 um) in the lower left. A vdd plate on
+metal 5 covers the upper half from edge to edge and joins its neighbours'
+into a vdd strap along each row. The floorplan, tracks and couplings are in
+the design notes "Pixel layout" and "Pixel under the bonded LED array". The
+pictures below were made by layout/pictures.tcl (`make pictures`) from the
+GDS that `make layout` builds.
 
 ![Pixel](doc/images/pixel.png)
 

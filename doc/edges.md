@@ -18,38 +18,38 @@ rows at codes 8 and 63, the project's own row at code 1). Every figure comes
 from the pixel's extracted layout, with the column edge (bias, DAC,
 precharge buffer, level shifters and conveyor) simulated from its
 schematics, which is why signoff labels its values as schematic. The table
-was written by `make edges` on 2026-12-23 03:15 UTC, which ran
+was written by `make edges` on 2026-12-23 04:17 UTC, which ran
 
-    signoff sim signoff/column.toml copier --corner tt,ss,ff,sf,fs --at row_edge=1n,5n,10n,20n,50n --samples 0 -j 1 --out build/edges
+    signoff sim signoff/column.toml copier --corner tt,ss,ff,sf,fs --at row_edge=1n,5n,10n,20n,50n --samples 0 -j 7 --out build/edges
 
 | Edge (ns) | Corner | Code 8 error (%) | Code 8 within | Code 63 error (%) | Code 63 within | Code 1 error (%) | Code 1 within |
 |-----------|--------|------------------|---------------|-------------------|----------------|------------------|---------------|
-| 1         | tt     | 0.436            | yes           | 0.192             | yes            | 1.722            | yes           |
-| 1         | ss     | 0.252            | yes           | -0.273            | yes            | 1.306            | yes           |
-| 1         | ff     | 0.735            | yes           | 0.285             | yes            | 2.374            | yes           |
-| 1         | sf     | 0.299            | yes           | -0.299            | yes            | 1.460            | yes           |
-| 1         | fs     | 0.613            | yes           | 0.281             | yes            | 2.107            | yes           |
-| 5         | tt     | 0.829            | yes           | 0.256             | yes            | 2.706            | yes           |
-| 5         | ss     | 0.435            | yes           | -0.250            | yes            | 1.812            | yes           |
-| 5         | ff     | 1.408            | yes           | 0.415             | yes            | 4.051            | no            |
-| 5         | sf     | 0.564            | yes           | -0.291            | yes            | 2.113            | yes           |
-| 5         | fs     | 1.178            | yes           | 0.394             | yes            | 3.391            | no            |
-| 10        | tt     | 1.117            | yes           | 0.302             | yes            | 3.505            | no            |
-| 10        | ss     | 0.591            | yes           | -0.221            | yes            | 2.280            | yes           |
-| 10        | ff     | 2.001            | yes           | 0.539             | yes            | 5.159            | no            |
-| 10        | sf     | 0.769            | yes           | -0.235            | yes            | 2.586            | yes           |
-| 10        | fs     | 1.692            | yes           | 0.472             | yes            | 4.639            | no            |
-| 20        | tt     | 1.472            | yes           | 0.388             | yes            | 4.094            | no            |
-| 20        | ss     | 0.819            | yes           | 0.200             | yes            | 2.858            | yes           |
-| 20        | ff     | 2.647            | yes           | 0.678             | yes            | 6.546            | no            |
-| 20        | sf     | 1.058            | yes           | 0.218             | yes            | 3.228            | no            |
-| 20        | fs     | 2.105            | yes           | 0.591             | yes            | 5.432            | no            |
-| 50        | tt     | 2.072            | yes           | 0.491             | yes            | 5.247            | no            |
-| 50        | ss     | 1.101            | yes           | 0.277             | yes            | 3.393            | no            |
-| 50        | ff     | 3.089            | no            | 0.875             | yes            | 7.787            | no            |
-| 50        | sf     | 1.436            | yes           | 0.314             | yes            | 4.015            | no            |
-| 50        | fs     | 2.663            | yes           | 0.717             | yes            | 6.378            | no            |
+| 1         | tt     | 0.454            | yes           | 0.245             | yes            | 1.616            | yes           |
+| 1         | ss     | 0.358            | yes           | 0.171             | yes            | 1.475            | yes           |
+| 1         | ff     | 0.584            | yes           | 0.312             | yes            | 1.950            | yes           |
+| 1         | sf     | 0.385            | yes           | -0.181            | yes            | 1.565            | yes           |
+| 1         | fs     | 0.532            | yes           | 0.310             | yes            | 1.772            | yes           |
+| 5         | tt     | 0.510            | yes           | 0.255             | yes            | 1.771            | yes           |
+| 5         | ss     | 0.374            | yes           | 0.173             | yes            | 1.514            | yes           |
+| 5         | ff     | 0.740            | yes           | 0.337             | yes            | 2.315            | yes           |
+| 5         | sf     | 0.422            | yes           | -0.177            | yes            | 1.661            | yes           |
+| 5         | fs     | 0.626            | yes           | 0.327             | yes            | 1.992            | yes           |
+| 10        | tt     | 0.575            | yes           | 0.265             | yes            | 1.883            | yes           |
+| 10        | ss     | 0.387            | yes           | 0.175             | yes            | 1.554            | yes           |
+| 10        | ff     | 0.854            | yes           | 0.366             | yes            | 2.602            | yes           |
+| 10        | sf     | 0.463            | yes           | 0.179             | yes            | 1.740            | yes           |
+| 10        | fs     | 0.703            | yes           | 0.345             | yes            | 2.181            | yes           |
+| 20        | tt     | 0.659            | yes           | 0.281             | yes            | 2.099            | yes           |
+| 20        | ss     | 0.410            | yes           | 0.179             | yes            | 1.617            | yes           |
+| 20        | ff     | 1.065            | yes           | 0.406             | yes            | 2.922            | yes           |
+| 20        | sf     | 0.520            | yes           | 0.188             | yes            | 1.883            | yes           |
+| 20        | fs     | 0.792            | yes           | 0.370             | yes            | 2.415            | yes           |
+| 50        | tt     | 0.778            | yes           | 0.305             | yes            | 2.284            | yes           |
+| 50        | ss     | 0.448            | yes           | 0.189             | yes            | 1.701            | yes           |
+| 50        | ff     | 1.233            | yes           | 0.471             | yes            | 3.312            | no            |
+| 50        | sf     | 0.621            | yes           | 0.206             | yes            | 2.037            | yes           |
+| 50        | fs     | 0.958            | yes           | 0.417             | yes            | 2.611            | yes           |
 
 The largest edge time up to which the error at codes 8 and 63 stays within
--3 to 3 % at every corner is 20 ns. The largest edge time up to which the
-error at code 1 stays within -3 to 3 % at every corner is 1 ns.
+-3 to 3 % at every corner is 50 ns. The largest edge time up to which the
+error at code 1 stays within -3 to 3 % at every corner is 20 ns.

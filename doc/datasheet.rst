@@ -5,14 +5,17 @@
 biolux-column datasheet
 =======================
 
-Every figure below comes from the CI run of 2026-12-22 (`bash .ci/run` in a
+Every figure below comes from the CI run of 2026-12-23 (`bash .ci/run` in a
 fresh clone, `signoff run signoff/column.toml` and
 `signoff run signoff/pixel_tile.toml`), unless a table or plot names another
-run. The plots, the 30-sample mismatch run and the programming-noise
-estimate come from runs outside CI on the same design, made on 2026-12-22
-by `make curves`, `make mismatch` and `make noise` and drawn by
-`make plots`. Each table and plot says whether its figures come from the
-extracted pixel, the schematic or the real-number model.
+run. The copier, forward-voltage and held-frame plots and the
+programming-noise estimate come from runs outside CI on the same design,
+made on 2026-12-23 by `make curves-copier curves-vf curves-held
+curves-monitor curves-linearity noise` and drawn by `make plots`. The
+30-sample mismatch run was not made again on this pixel and comes from the
+run of 2026-12-22 on the previous drawing of the pixel (242 fF). Each table and
+plot says whether its figures come from the extracted pixel, the schematic
+or the real-number model.
 
 1. Description
 --------------
@@ -29,12 +32,15 @@ Features:
 
 - LED current 31.25 nA to 1.97 uA in 64 steps, set by the DAC code
 - spread over the column at code 32 of 0.14 % (3 sigma, 30 mismatch
-  samples), untrimmed, and programming noise of 0.065 % rms at code 32
-- copier error within 0.7 % at codes 8 and 63 over the five corners
+  samples), untrimmed, and programming noise of 0.057 % rms at code 32
+- copier error within 0.9 % at codes 8 and 63 over the five corners, with
+  10 ns row-strobe edges and latch writes of other rows in the slot
+- 18 latch writes of other rows in each 15 us row slot
 - droop under 0.3 % over a 16.7 ms frame at 70 C
 - 15 us row slot, 100 us power-up time
 - test mode that copies each pixel's current to a monitor pin for wafer test
-- 25 um by 25 um pixel
+- 25 um by 25 um pixel with an 8.4 um by 8.4 um LED pad on metal 5, its
+  held gate shielded from the bonded LED array
 
 2. Block diagram
 ----------------
@@ -118,38 +124,49 @@ nine points at tt. Droop and the monitor are taken at 70 C at every corner.
 ====================================================== ======== ======== ======== ====== =============
 Parameter                                              Min      Typ      Max      Unit   Limit
 ====================================================== ======== ======== ======== ====== =============
-mean LED current, code 32                                       0.99794           uA     0.95 to 1.05
+mean LED current, code 32                                       0.99268           uA     0.95 to 1.05
 spread, pooled relative variance, code 32, 10 samples           0.0020            %^2    at most 1
-copier error, code 8                                   0.205    0.393    0.672    %      -3 to 3
-copier error, code 63                                  -0.312   0.176    0.267    %      -3 to 3
-droop over 16.7 ms, code 32, 70 C                      0.204    0.237    0.281    %      at most 5
-code 8 settling error in a 15 us row                   0.350    0.381    0.419    %      -2 to 2
-LED current change, vf 2.5 to 3.5 V, code 32 (ss)                        0.123    %      at most 2
-monitor reading error, codes 8 to 63, 70 C             -0.363   -0.076   0.011    %      -1 to 1
+copier error, code 8                                   0.387    0.575    0.854    %      -3 to 3
+copier error, code 63                                  0.175    0.265    0.366    %      -3 to 3
+copier error, code 1, after a code 63 row (own row)    1.554    1.883    2.602    %      -3 to 3
+droop over 16.7 ms, code 32, 70 C                      0.150    0.177    0.210    %      at most 5
+code 8 settling error in a 15 us row                   0.312    0.341    0.370    %      -2 to 2
+LED current change, vf 2.5 to 3.5 V, code 32 (ss)                        0.042    %      at most 2
+monitor reading error, codes 8 to 63, 70 C             -0.366   -0.075   0.010    %      -1 to 1
+monitor reading against display current (own row)      -0.680   -0.370   -0.295   %      -1 to 1
 display-mode overhead current                                   11.1              uA     at most 40
 precharge loop phase margin                            77.7     78.3     79.1     deg    at least 60
-conveyor loop phase margin                             89.0     89.1     89.2     deg    at least 60
+conveyor loop phase margin                             88.9     89.0     89.2     deg    at least 60
 start-up time, DAC at code 63 within 0.5 %             30.3     39.2     44.6     us     at most 100
 PWM states differing from the written bit-planes       0        0        0        pixels at most 0
 ====================================================== ======== ======== ======== ====== =============
 
-The spread of 0.0020 %^2 is a 3 sigma spread of 0.13 % of the LED current.
-The tile of 2 by 4 extracted pixels gives a copier error at code 8 of 0.34 %
-(ss), 0.54 % (tt) and 0.85 % (ff) for a pixel programmed between two
-neighbours at code 63 (`signoff run signoff/pixel_tile.toml`).
+Every bench drives the row strobes with the datasheet's 10 ns edges and
+250 ns latch writes (section 6). The copier bench programs codes 8, 63 and 1
+in turn, and in every slot writes another row's latch once at the end of the
+first part of the write window and once at the start of the second, with
+data and data_b swinging the full supply, so the copier rows include both
+writes. Its code 1 slot follows the code 63 slot, so it also carries the
+DAC's slow recovery after a step down (section 11). The spread of
+0.0020 %^2 is a 3 sigma spread of 0.14 % of the LED current. The tile of 2
+by 4 extracted pixels gives a copier error at code 8 of 0.37 % (ss), 0.56 %
+(tt) and 0.88 % (ff) for a pixel programmed between two neighbours at
+code 63 (`signoff run signoff/pixel_tile.toml`).
 
 The spread over 30 mismatch samples and the programming noise, from runs
-outside CI (section 10), are given in the following table. Both come from
-the extracted pixel with the column edge from its schematics, at tt. The
+outside CI (section 10), are given in the following table, at tt. The
+programming noise comes from this pixel. The mismatch run was not made again
+on it and comes from the previous drawing of the pixel (242 fF), whose
+spread in the CI run's 10 samples (0.0020 %^2) equals this pixel's. The
 noise is an estimate from .noise.
 
 =================================================== ======== ====== ================
 Parameter                                           Typ      Unit   Run
 =================================================== ======== ====== ================
 spread at code 32, pooled 3 sigma of 30 samples     0.14     %      `make mismatch`
-programming noise, code 8                           0.111    % rms  `make noise`
-programming noise, code 32                          0.065    % rms  `make noise`
-programming noise, code 63                          0.048    % rms  `make noise`
+programming noise, code 8                           0.092    % rms  `make noise`
+programming noise, code 32                          0.057    % rms  `make noise`
+programming noise, code 63                          0.044    % rms  `make noise`
 =================================================== ======== ====== ================
 
 The copier error against the DAC code is plotted below at the five corners,
@@ -158,24 +175,26 @@ codes from 2 to 63 at each corner). The error falls as the code rises,
 because the residual channel charge moves the held gate by a fixed voltage,
 which costs gm/I of the current, and gm/I falls as the current rises. The
 copier row takes the worst of three forward voltages (2.5, 3.0 and 3.5 V) in
-a bench that programs codes 8 and 63 in turn, and its figures are 0.12 to
-0.24 % larger in magnitude than the curve's at those codes.
+a bench that programs codes 8, 63 and 1 in turn with another row written at
+both edges of the write window, and its figures are 0.11 to 0.16 % larger
+than the curve's at codes 8 and 63. Both use the datasheet's 10 ns strobe
+edges.
 
 .. image:: images/copier_error.png
 
 The LED current at code 32 against the LED's forward voltage is plotted
 below as the change from its value at 2.5 V (extracted pixel,
 `make curves-vf`, one pixel programmed once and the forward voltage raised
-in steps of 0.1 V). The current falls almost linearly, by 0.124 % at ss and
-at most 0.132 % (ff) at any corner between 2.5 and 3.5 V.
+in steps of 0.1 V). The current falls almost linearly, by 0.042 % at ss and
+at most 0.044 % (sf) at any corner between 2.5 and 3.5 V.
 
 .. image:: images/led_vf.png
 
 The current of a pixel held at code 32 over one frame at 70 C is plotted
 below, from the waveform that the droop bench writes for the pixel that
 drives its LED throughout (extracted pixel, `make curves-held`, 10 us
-averages every 0.1 ms). It falls almost linearly, by 0.17 % (ss) to
-0.23 % (ff) by the end of the frame. The droop row's figures are larger,
+averages every 0.1 ms). It falls almost linearly, by 0.088 % (ss) to
+0.135 % (ff) by the end of the frame. The droop row's figures are larger,
 because they also take the pixel whose LED is off while it holds. The short
 excursion near 0.2 ms coincides with the latch writes of the bench's second
 pixel at 0.21 and 0.24 ms.
@@ -184,18 +203,19 @@ pixel at 0.21 and 0.24 ms.
 
 The runs behind the plots and the figures outside CI are listed in the
 following table, with their run times at the job count given, on this
-machine while other runs shared it (one ngspice thread a run).
+machine while other runs shared it (one ngspice thread a run). The runs of
+2026-12-23 were made in one `make` call and not timed one by one.
 
 ================ ===================================================== ==== ===========
 Target           Runs                                                  Jobs Time
 ================ ===================================================== ==== ===========
-curves-copier    copier error at 11 codes, five corners (55 runs)      1    13 min 11 s
-curves-vf        LED current at 11 forward voltages, five corners      1    1 min 35 s
-curves-held      droop bench, five corners                             1    1 min 4 s
-curves-monitor   monitor bench, five corners (16 pixels a run)         3    11 min 1 s
-curves-linearity model bench, five corners, then the model's linearity 3    4 min 39 s
-mismatch         column bench at tt, nominal run and 30 samples        6    17 min 5 s 
-noise            noise bench at 5 codes, five corners (25 runs)        1    26 s
+curves-copier    copier error at 11 codes, five corners (55 runs)      8    not timed
+curves-vf        LED current at 11 forward voltages, five corners      8    not timed
+curves-held      droop bench, five corners                             8    not timed
+curves-monitor   monitor bench, five corners (16 pixels a run)         5    not timed
+curves-linearity model bench, five corners, then the model's linearity 5    not timed
+mismatch         column bench at tt, 30 samples (2026-12-22)           6    17 min 5 s 
+noise            noise bench at 5 codes, five corners (25 runs)        8    not timed
 ================ ===================================================== ==== ===========
 
 6. Timing requirements
@@ -211,21 +231,38 @@ power-up time, supply ramp end to first row      100          us
 row slot                                         15           us
 row-strobe edge time at the pixel                at most 10   ns
 prog_dummy falling after prog_gate_b reaches vdd at least 4   ns
+latch write pulse                                250          ns
+pwm settled before a write pulse starts          at least 50  ns
+writes of other rows, first part of the slot     end by 5.26  us
+writes of other rows, second part of the slot    from 13.575  us
 select-to-measure wait in test mode              45           us
 ================================================ ============ ====
 
-Each row slot contains a dark write (0 to 0.5 us), the calibration switches
+Each row slot contains a dark write (0 to 0.3 us), the calibration switches
 on from 0.5 us, precharge until 3 us, DAC-only settling until 13.5 us, the
 gate sampled at 13.5 us, the pixel released and the precharge buffer back
-on col at 14 us, and the first PWM bit written from 14.0 to 14.5 us.
+on col at 14 us, and the first PWM bit written from 14.0 to 14.3 us.
+
+Latch writes of other rows (bit-planes) may fall inside a row slot from its
+start until 5.26 us and from 13.575 us to its end, beside the row's own two
+writes. With a write every 310 ns (50 ns for pwm and data to settle, then
+the 250 ns pulse and its edge), 15 writes fit in the first part and 3 in
+the second, 18 a slot. The window was derived at code 1, where a write's
+kick costs most and decays slowest, from the sweep in the document "Write
+window of a row slot" (`make window`, extracted pixel, every corner): a
+single write anywhere in it adds at most 0.24 % to the copier error at
+code 1 and 0.14 % at code 8. That sweep allows writes up to 8.26 us at the
+same 0.3 % budget, but no point was swept between 8 and 11 us, where a
+write at 11 us adds up to 0.51 %, so the datasheet keeps the next swept
+point below it. The copier bench writes another row at both edges of the
+window at every corner, so the copier rows include them.
 
 The edge requirement comes from the sweep of the copier error against edge
 time ("Copier error against row-strobe edge time", extracted pixel, 250 ns
-writes and writes of another row in each slot). Codes 8 and 63 hold at every
-corner with 10 ns edges (2.00 % at code 8, ff) and with 20 ns edges (2.65 %),
-and 50 ns edges miss at ff (3.09 %). Code 1 holds at every corner only with
-1 ns edges (2.37 % at ff) and gives 5.16 % at ff with 10 ns edges. The power-up time covers the worst start-up of 44.6 us (fs,
-1 us supply ramp).
+writes and writes of another row at both edges of the window). Codes 8 and
+63 hold at every corner up to 50 ns (1.23 % at code 8, ff, at 50 ns), and
+code 1 up to 20 ns (2.92 % at ff), against 2.60 % at ff at 10 ns. The
+power-up time covers the worst start-up of 44.6 us (fs, 1 us supply ramp).
 
 7. Test mode
 ------------
@@ -248,17 +285,41 @@ schematics.
 ====== ================== ===============
 Corner Pixels outside 1 % Worst error (%)
 ====== ================== ===============
-tt     0                  0.090
-ss     0                  -0.059
-ff     0                  -0.174
-sf     0                  -0.364
-fs     0                  -0.067
+tt     0                  -0.059
+ss     0                  -0.047
+ff     0                  -0.176
+sf     0                  -0.367
+fs     0                  -0.045
 ====== ================== ===============
 
 The sequencer drops mon_sel one clock cycle after the end of the measure
 strobe, so the charge taken when the monitor switch opens stays outside
 the strobe. A tester must do the same. The monitor bench, which selects
-each point from its own row drivers, reads within 0.37 % at every corner.
+each point from its own row drivers, reads within 0.37 % of the selected
+pixel's current at every corner.
+
+A reading is worth what it says about the current that the pixel drives in
+display mode. The monitor bench therefore also measures row 0's supply
+current at codes 8 and 63 just before each selection, with the pixel
+unselected and its output held at vtest by a bench probe, and compares the
+reading with it (the project's row monitor_display). The worst difference
+at each corner is given in the following table (70 C, extracted pixel).
+
+====== ===========================================
+Corner Reading against display current, worst (%)
+====== ===========================================
+tt     -0.370
+ss     -0.295
+ff     -0.530
+sf     -0.680
+fs     -0.304
+====== ===========================================
+
+The worst point at every corner is the first, at code 8, whose monl starts
+from its parked 0 V when test rises with the selection. At the other points
+the reading lies within 0.29 % of the display current. Selecting a pixel
+moves its held gate through the coupling from mon_sel_b, now 0.017 fF
+(design note "Monitor reading against the display current").
 
 The monitor bench's reading error against the selected pixel's code is
 plotted below at the five corners and 70 C (extracted pixel,
@@ -279,11 +340,11 @@ CI run.
 ====== ================= =================== ============= ========= =========
 Corner Transistors (uA)  Model agreement (%) Limit (%)     INL (LSB) DNL (LSB)
 ====== ================= =================== ============= ========= =========
-tt     1.00118           0.048               -2 to 2       0.008     -0.014
-ss                       -0.009              -2 to 2       -0.074    0.115
-ff                       0.091               -2 to 2       0.074     -0.119
-sf                       -0.008              -2 to 2       0.152     -0.242
-fs                       0.080               -2 to 2       -0.167    0.264
+tt     1.00242           0.020               -2 to 2       0.008     -0.014
+ss     1.00156           -0.028              -2 to 2       -0.074    0.115
+ff     1.00372           0.058               -2 to 2       0.074     -0.119
+sf     1.00188           -0.025              -2 to 2       0.152     -0.242
+fs     1.00301           0.060               -2 to 2       -0.167    0.264
 ====== ================= =================== ============= ========= =========
 
 The model's DAC INL and DNL over the 64 codes are plotted below at the five
@@ -337,10 +398,11 @@ schematics in LVS, and pass the capm.10 check.
 10. Noise on the storage capacitor
 ----------------------------------
 
-Sampling the gate on 242 fF leaves a kT/C noise of 130.8 uV rms at 27 C.
-The source's gm/I, taken from the noise run below, is 7.9 /V at code 8,
-3.7 /V at code 32 and 2.3 /V at code 63 (tt), so kT/C alone costs 0.103 %,
-0.048 % and 0.030 % rms of the LED current.
+Sampling the gate on 429 fF (drawn) leaves a kT/C noise of 98.3 uV rms at
+27 C, against 130.8 uV on the previous drawing's 242 fF. The source's gm/I,
+taken from the noise run below, is 7.9 /V at code 8, 3.7 /V at code 32 and
+2.3 /V at code 63 (tt), so kT/C alone costs 0.078 %, 0.036 % and 0.022 % rms
+of the LED current.
 
 The programming noise is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The noise
@@ -362,7 +424,7 @@ sink, which keeps its share of the gate noise small, but that share was not
 computed apart.
 
 The estimate is given in the following table, from `make noise` on
-2026-12-22 (extracted pixel, column edge from its schematics, 25 runs of
+2026-12-23 (extracted pixel, column edge from its schematics, 25 runs of
 the noise bench, ss at 0 C, ff and sf at 70 C, tt at 27 C, fs at 0 C).
 The integral from 1 Hz, which ngspice's own total gives, is at most 0.7 uV
 higher.
@@ -370,42 +432,46 @@ higher.
 ==== ====== ======== =========== ============= ===================
 Code Corner DAC (nA) 1/gm (kOhm) Gate (uV rms) LED current (% rms)
 ==== ====== ======== =========== ============= ===================
-8    tt     250.2    507.4       140.3         0.111
-8    ss     249.4    501.9       130.7         0.104
-8    ff     250.8    522.8       154.1         0.117
-8    sf     251.5    542.4       149.0         0.109
-8    fs     248.6    482.4       134.4         0.112
-16   tt     500.3    365.2       153.7         0.084
-16   ss     499.8    360.5       144.7         0.080
-16   ff     500.8    376.2       167.0         0.089
-16   sf     501.1    392.8       162.9         0.083
-16   fs     499.3    344.8       147.4         0.086
-32   tt     1000.4   270.8       174.9         0.065
-32   ss     1000.3   265.3       166.1         0.063
-32   ff     1000.6   282.0       188.2         0.067
-32   sf     1000.5   294.6       185.4         0.063
-32   fs     1000.5   253.7       167.7         0.066
-48   tt     1500.7   231.9       193.0         0.055
-48   ss     1500.1   227.4       184.4         0.054
-48   ff     1501.2   242.2       206.3         0.057
-48   sf     1501.5   253.5       204.7         0.054
-48   fs     1499.6   216.5       184.9         0.057
-63   tt     1969.7   223.3       213.0         0.048
-63   ss     1965.7   220.9       205.2         0.047
-63   ff     1972.9   231.2       225.8         0.050
-63   sf     1976.7   245.0       226.4         0.047
-63   fs     1961.2   207.1       203.2         0.050
+8    tt     250.2    507.4       116.4         0.092
+8    ss     249.4    501.9       109.0         0.087
+8    ff     250.8    522.8       127.0         0.097
+8    sf     251.5    542.4       123.3         0.090
+8    fs     248.6    482.4       111.7         0.093
+16   tt     500.3    365.2       130.8         0.072
+16   ss     499.8    360.5       123.7         0.069
+16   ff     500.8    376.2       141.0         0.075
+16   sf     501.1    392.8       138.1         0.070
+16   fs     499.3    344.8       125.6         0.073
+32   tt     1000.4   270.8       153.1         0.057
+32   ss     1000.3   265.3       146.0         0.055
+32   ff     1000.6   282.0       163.7         0.058
+32   sf     1000.5   294.6       161.9         0.055
+32   fs     1000.5   253.7       147.0         0.058
+48   tt     1500.7   231.9       171.7         0.049
+48   ss     1500.1   227.4       164.8         0.048
+48   ff     1501.2   242.2       182.7         0.050
+48   sf     1501.5   253.5       181.8         0.048
+48   fs     1499.6   216.5       164.8         0.051
+63   tt     1969.7   223.3       191.9         0.044
+63   ss     1965.7   220.9       185.5         0.043
+63   ff     1972.9   231.2       202.6         0.044
+63   sf     1976.7   245.0       203.7         0.042
+63   fs     1961.2   207.1       183.4         0.045
 ==== ====== ======== =========== ============= ===================
 
 The programming noise changes from frame to frame, since every row is
 programmed again each frame, and it is independent from pixel to pixel. At
-code 32 its 0.065 % rms (0.19 % at 3 sigma) is larger than the mismatch
+code 32 its 0.057 % rms (0.17 % at 3 sigma) is larger than the mismatch
 spread below, which comes from transient runs without noise. Added as a
-root sum of squares, the two give 0.24 % (3 sigma) at tt, against the
-specification's 3 % and the stretch of 1.5 %.
+root sum of squares, the two give 0.22 % (3 sigma) at tt, against the
+specification's 3 % and the stretch of 1.5 %. The stacked capacitor took
+the noise at code 8 from 0.111 % to 0.092 % rms. Most of what is left is the
+noise of the DAC and the source in the programming phase, which the larger
+capacitor narrows in bandwidth but does not remove.
 
 The spread of the sixteen LED currents at code 32 was taken from a
-30-sample mismatch run of the column bench at tt, with the extracted pixel at
+30-sample mismatch run of the column bench at tt, on the previous drawing of
+the pixel (242 fF, not run again on this one), with the extracted pixel at
 every site and the column edge from its schematics (`make mismatch`, which
 runs `signoff sim signoff/column.toml column --corner tt --samples 30`,
 seeds 1 to 30, on 2026-12-22). The results are given in the following
@@ -440,7 +506,17 @@ mean of the 30 samples) meets the specification's 3 % and the stretch of
   of the programming phase, not a simulation of the clocked copier
   (section 10), and the spread from transient mismatch runs carries no
   noise.
-- A 16-pixel run with the extracted pixel took 3 min 31 s (column bench) and
-  6 min 23 s (monitor bench, on a loaded machine) on one core, over the
-  plan's 3 minutes a run. The test-mode run is the longest of the CI run, at
-  5 min 52 s to 6 min 40 s a corner.
+- The runs with the isolated-well junctions (`make wells`) were made on the
+  previous drawing of the pixel and not again on this one.
+- The copier bench's code 1 slot follows a code 63 slot, and after that
+  step down the DAC's output stays high for longer than the slot (review of
+  the drawn pixel, finding D6). About half of the code 1 copier error of
+  section 5 comes from it. The DAC's recovery is not mended yet.
+- The write window (section 6) comes from single writes at swept points. Two
+  or more writes in one part of the window were not simulated together.
+  The window bench programs the second row in a slot at 95 us, inside the
+  power-up time; that row's own current is not measured.
+- A 16-pixel run with the extracted pixel took 160 s (column bench), 259 s
+  (monitor bench) and 418 s (test-mode run) at tt on one core, on a loaded
+  machine (design note "Column bench run time"). The test-mode run is the
+  longest of the CI run.

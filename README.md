@@ -96,6 +96,11 @@ doc/edges.md:
 
     make edges
 
+The settling at any code after a row at the same code (a 15 us row
+against a 150 us row, outside CI), for example at code 1:
+
+    signoff sim curves/column_curves.toml settling_code --corner tt,ss,ff,sf,fs --at code=1
+
 The copier error with another row's latch written at points across a row
 slot (codes 1 and 8 at every corner, outside CI), and the write window that
 follows from it, written to doc/write_window.md:
@@ -150,44 +155,51 @@ ramp, and every transient bench starts its first row slot at 110 us.
 
 The following table is the sign-off table (spec/table.md) of the run
 `signoff run signoff/column.toml` that `bash .ci/run` made in a fresh clone
-with an empty HOME on 2026-12-22 (SIGNOFF PASS, 22 of 22 spec items passed,
-the three planted faults caught, 19 min 43 s for the whole CI script on
+with an empty HOME on 2026-12-23 (SIGNOFF PASS, 24 of 24 spec items passed,
+the three planted faults caught, 23 min 28 s for the whole CI script on
 8 cores). The analog figures come from the extracted pixel at all sixteen
 sites, with the column edge (bias, DAC, precharge buffer, level shifters and
 conveyor) simulated from its schematics, which is why signoff reports those
-rows as met on the schematic. The model row compares the real-number model
-with the same transistors, and the sequencer rows come from its RTL on the
-model (Icarus) and from the OpenROAD flow.
+rows as met on the schematic. Every bench drives its row strobes with the
+datasheet's 10 ns edges and 250 ns latch writes, and the copier bench writes
+another row's latch at both edges of the write window in every slot. The
+last two rows are the project's own. The model row compares the real-number
+model with the same transistors, and the sequencer rows come from its RTL on
+the model (Icarus) and from the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean LED current at code 32 | 0.95 to 1.05 | 0.99794 | uA | tt | met |
+| mean LED current at code 32 | 0.95 to 1.05 | 0.99268 | uA | tt | met |
 | pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met |
 | test mode driven by the sequencer's logic (d_cosim) | at most 0 | 0 | pixels | every corner | met |
 | spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.0020 | %^2 | tt, mean of 10 samples | met |
-| copier error, code 8 | -3 to 3 | 0.67 | % | ff | met |
-| copier error, code 63 | -3 to 3 | -0.31 | % | sf | met |
-| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.28 | % | ff, 70 C | met |
-| code 8 settling in a 15 us row | -2 to 2 | 0.42 | % | ff | met |
-| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.12 | % | ss | met |
-| monitor reading error, codes 8 to 63 | -1 to 1 | -0.36 | % | sf, 70 C | met |
+| copier error, code 8 | -3 to 3 | 0.85 | % | ff | met |
+| copier error, code 63 | -3 to 3 | 0.37 | % | ff | met |
+| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.21 | % | ff, 70 C | met |
+| code 8 settling in a 15 us row | -2 to 2 | 0.37 | % | ff | met |
+| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.042 | % | ss | met |
+| monitor reading error, codes 8 to 63 | -1 to 1 | -0.37 | % | sf, 70 C | met |
 | display-mode overhead current | at most 40 | 11.1 | uA | tt | met |
 | precharge loop phase margin | at least 60 | 77.7 | deg | ff | met |
-| conveyor loop phase margin | at least 60 | 89.0 | deg | ff | met |
+| conveyor loop phase margin | at least 60 | 88.9 | deg | ff | met |
 | bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.6 | us | fs | met |
-| model against transistors, code 32 | -2 to 2 | 0.091 | % | ff | met |
+| model against transistors, code 32 | -2 to 2 | 0.060 | % | fs | met |
 | sequencer bench failures on the model | at most 0 | 0 | | | met |
 | sequencer outputs unknown after reset | at most 0 | 0 | | | met |
 | route violations | at most 0 | 0 | | | met |
 | setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 77.56, 79.02 | ns | | met |
 | hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.820, 0.093 | ns | | met |
+| copier error, code 1, after a code 63 row (own) | -3 to 3 | 2.60 | % | ff | met |
+| monitor reading against the display current, codes 8 and 63 (own) | -1 to 1 | -0.68 | % | sf, 70 C | met |
 
 In the test-mode run every reading lies within 1 % of its pixel's own
-current at every corner, the worst being -0.36 % (sf). The one item left in
+current at every corner, the worst being -0.37 % (sf). The one item left in
 signoff/pending is a tool row: the isolated-well junctions of the DAC and
 bias stay out of the schematics because the combined library's junction
 cards stop every transient run, and `make wells` stands in for them (design
-note "Isolated-well junctions of the DAC and bias cascodes").
+note "Isolated-well junctions of the DAC and bias cascodes"). The capm.10
+check of the same CI run found no straddle in the pixel (2 capacitors) or
+the tile (16 capacitors).
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same CI run (SIGNOFF PASS). Its results are given in the following table.
@@ -197,9 +209,9 @@ edge's schematics, which the configuration reads as bench subcircuits.
 | Item | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors in both, pixel and tile |
-| LVS | match, pixel (14 devices) and tile (112 devices) |
+| LVS | match, pixel (15 devices) and tile (120 devices) |
 | extraction | capacitance only |
-| copier error at code 8, column 0 row 1, neighbours programmed at code 63 | 0.54 % (tt), 0.34 % (ss), 0.85 % (ff), limit -3 to 3 % |
+| copier error at code 8, column 0 row 1, neighbours programmed at code 63, 10 ns strobe edges | 0.56 % (tt), 0.37 % (ss), 0.88 % (ff), limit -3 to 3 % |
 | planted layout fault (dummy drawn full size) | caught by LVS |
 
 The planted faults of the column are the precharge compensation capacitor
@@ -211,7 +223,10 @@ sequencer bench).
 
 No row is programmed before the power-up time of 100 us after the supply
 ramp, and the row drivers must give the pixel edges of at most 10 ns
-(document "Copier error against row-strobe edge time"). The crossed corners
+(document "Copier error against row-strobe edge time", extracted pixel).
+Latch writes of other rows may fall in a row slot until 5.26 us and from
+13.575 us, 18 writes of 250 ns a slot (document "Write window of a row
+slot"). The crossed corners
 outside CI are recorded in "Benches at the crossed corners". The plots of
 the main curves, the 30-sample spread and the noise estimate are in the
 datasheet (sections 5, 7, 8 and 10).

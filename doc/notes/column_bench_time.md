@@ -60,3 +60,29 @@ With the model bench, the sequencer bench and flow, and the test-mode run
 added, the same CI script took 17 min 32 s of wall time and 121 min of CPU
 time on 8 cores (column spec check 893 s, its three planted faults 58 s,
 the tile's sign-off about 80 s).
+
+## Row strobes at the datasheet's timing
+
+With every row strobe at 10 ns edges and 250 ns writes, the copier bench at
+code 1 and with another row's writes, and the monitor bench reading the
+display current, the benches were timed at tt before and after the change,
+one ngspice thread a run, while other simulations kept the 8 cores at a load
+of about 9. Each bench ran with
+`signoff sim signoff/column.toml BENCH --corner tt --samples 0`, the column
+and monitor benches inside their runs at all five corners. The times are
+those of the ngspice run alone, without signoff's own start, and are given in
+the following table.
+
+| Bench    | Transient before | Transient after | Before  | After   |
+|----------|------------------|-----------------|---------|---------|
+| column   | 405 us           | 405 us          | 169 s   | 160 s   |
+| monitor  | 875 us           | 875 us          | 286 s   | 259 s   |
+| testmode | 1095 us          | 1095 us         | 448 s   | 418 s   |
+| copier   | 170 us           | 200 us          | 20 s    | 25 s    |
+| settling | 310 us           | 310 us          | 43 s    | 49 s    |
+| vf       | 145 us           | 145 us          | 22 s    | 22 s    |
+| droop    | 16.94 ms         | 16.94 ms        | 18 s    | 16 s    |
+
+The monitor bench needed no longer period. In a run of its first point at
+tt, the display current had settled within 0.5 us of the end of the enable
+write, before its 1 us window that ends at the selection. The copier bench runs 30 us longer for its slot at code 1.

@@ -39,7 +39,24 @@ that ends 5.45 us after that, checking it against the 1 us before.
 
 ## Fix
 
-None yet, and no circuit was changed. Edges of 1 ns would hold code 1 within
-the row at every corner (2.37 % at ff), but the datasheet allows 10 ns. The
-row stays open until the pixel, which is being redrawn, takes less charge
-onto the held gate at slow edges.
+The pixel was redrawn with a second MIM capacitor stacked on the first
+(design note "Pixel under the bonded LED array"), which takes the held
+gate's capacitance from 242 fF to 429 fF drawn and so nearly halves the
+voltage that the same residue leaves on it. The same bench, with the early
+write moved to the end of the derived window (5.26 us, document "Write
+window of a row slot"), then gives the errors in the following table
+(`make edges`, the 10 ns rows, extracted pixel).
+
+| Corner | Code 1 error (%) | Code 8 error (%) | Code 63 error (%) |
+|--------|------------------|------------------|-------------------|
+| tt     | 1.88             | 0.58             | 0.27              |
+| ss     | 1.55             | 0.39             | 0.18              |
+| ff     | 2.60             | 0.85             | 0.37              |
+| sf     | 1.74             | 0.46             | 0.18              |
+| fs     | 2.18             | 0.70             | 0.35              |
+
+Code 1 is within the row at every corner. About half of what is left at
+code 1 is not the gate switch's residue but the DAC's slow recovery after
+the code 63 slot that precedes it in this bench (review of the drawn pixel,
+finding D6). The window bench, whose code 1 slot follows a row at the same
+code, gives 0.29 % (ss) to 1.15 % (ff) at code 1 without a write.

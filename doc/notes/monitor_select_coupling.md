@@ -34,6 +34,22 @@ the step comes back (0.69 % at tt).
 
 ## Fix
 
-None yet, and no circuit was changed. The coupling belongs to the drawing of
-the pixel, which is being redrawn. The row stays open until mon_sel_b is kept
-further from g or shielded from it.
+The pixel was redrawn (design note "Pixel under the bonded LED array").
+mon_sel_b is now the lowest row line, the held gate lies 8 um above it under
+the vdd plate on metal 5, and the stacked capacitor nearly doubles the
+gate's capacitance. The extracted coupling from mon_sel_b to g fell from
+0.115 fF to 0.017 fF. The CI run of 2026-12-23 then gives the following
+figures (extracted pixel, 70 C).
+
+| Corner | Reading against display current, worst (%) | Reading against the selected pixel (%) |
+|--------|--------------------------------------------|----------------------------------------|
+| tt     | -0.37                                      | -0.07                                  |
+| ss     | -0.29                                      | -0.06                                  |
+| ff     | -0.53                                      | -0.18                                  |
+| sf     | -0.68                                      | -0.37                                  |
+| fs     | -0.30                                      | -0.06                                  |
+
+The row is met at every corner. The worst point at every corner is the first
+one at code 8, where monl charges from its parked 0 V as test rises with the
+selection; the other points lie within 0.29 %. The project's aim of 0.5 % is
+missed at ff and sf on that first point alone.

@@ -81,6 +81,9 @@ proc plots::gnuplot_ready {} {
     puts "installing gnuplot-nox"
     exec apt-get update -q >@ stdout 2>@ stderr
     exec env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox >@ stdout 2>@ stderr
+
+    # auto_execok remembers the first look-up
+    auto_reset
     if {[auto_execok gnuplot] eq {}} {
         error "gnuplot is missing after its installation"
     }

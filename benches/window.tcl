@@ -272,7 +272,6 @@ proc window::within {added case} {
 # the first or last point is already outside. Write times are pulse starts.
 proc window::edges {added corners} {
     variable points
-    variable pulse
     set times [lsort -real $points]
     set passing {}
     foreach time $times {
@@ -289,13 +288,21 @@ proc window::edges {added corners} {
         error "every swept write is within the budget, so the window has no edge"
     }
     set last [expr {[llength $passing] - 1 - [lsearch -exact [lreverse $passing] 0]}]
+    return [edges_around $times [expr {$first - 1}] [expr {$last + 1}]]
+}
+
+# Window edges {end start} from swept write starts: the end of the write at
+# index below and the start of the write at index above, {} where the index
+# lies outside the sweep
+proc window::edges_around {times below above} {
+    variable pulse
     set end {}
-    if {$first > 0} {
-        set end [key [expr {[lindex $times [expr {$first - 1}]] + $pulse}]]
+    if {$below >= 0} {
+        set end [key [expr {[lindex $times $below] + $pulse}]]
     }
     set start {}
-    if {$last < [llength $times] - 1} {
-        set start [lindex $times [expr {$last + 1}]]
+    if {$above < [llength $times]} {
+        set start [lindex $times $above]
     }
     return [list $end $start]
 }
@@ -336,15 +343,7 @@ proc window::narrower {end start} {
     if {$last < 0 || $first < 0} {
         error "window edges $end and $start are not swept points"
     }
-    set safe_end {}
-    if {$last > 0} {
-        set safe_end [key [expr {[lindex $times [expr {$last - 1}]] + $pulse}]]
-    }
-    set safe_start {}
-    if {$first < [llength $times] - 1} {
-        set safe_start [lindex $times [expr {$first + 1}]]
-    }
-    return [list $safe_end $safe_start]
+    return [edges_around $times [expr {$last - 1}] [expr {$first + 1}]]
 }
 
 # ---------------------------------------------------------------------------

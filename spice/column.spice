@@ -2,8 +2,8 @@
 * column.spice    sixteen-pixel column and its edge circuits
 * ---------------------------------------------------------------------------
 * Leaf cells (pixel, current_dac, bias, precharge, level_shifter,
-* monitor_conveyor) come from their xschem schematics. Wire loads are in
-* wire_loads.spice.
+* monitor_conveyor) come from their xschem schematics or, where drawn, their
+* extracted layouts. Wire loads are in wire_loads.spice.
 
 .include wire_loads.spice
 
@@ -19,6 +19,7 @@
 * bias and DAC
 xbias vdd vss iref nbias ncasc ntail vcas bias
 xdac vdd vddl vss code0 code1 code2 code3 code4 code5 nbias ncasc dac_out rep current_dac
+xedge_lines vss ntail edge_lines
 
 * level shifters
 xshift_pre vdd vddl vss pre pre_h pre_hb level_shifter

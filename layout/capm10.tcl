@@ -2,10 +2,11 @@
 # ---------------------------------------------------------------------------
 # capm10.tcl    capm.10 check of built GDS files
 # ---------------------------------------------------------------------------
-# Usage: tclsh layout/capm10.tcl FILE.gds ...
+# Usage: tclsh layout/capm10.tcl FILE.gds ... [--no-mim FILE.gds ...]
 # Exits 1 when a MIM capacitor straddles n-well, diffusion, tap, poly, local
 # interconnect or metal 1, and 2 when a file cannot be checked or holds no
-# MIM capacitor.
+# MIM capacitor. Files after --no-mim are blocks drawn without one, which
+# must hold none.
 
 namespace eval capm10 {
     variable deck [file join [file dirname [file normalize [info script]]] capm10.drc]
@@ -27,7 +28,7 @@ proc capm10::klayout_report {path} {
 }
 
 # A list of capacitors and a list of straddles, each with its boxes in um
-proc capm10::parse {text} {
+proc capm10::parse {text {none 0}} {
     if {[string trim $text] eq ""} {
         error "no report from KLayout"
     }
@@ -54,7 +55,10 @@ proc capm10::parse {text} {
     if {!$done} {
         error "KLayout's report has no end"
     }
-    if {[llength $capacitors] == 0} {
+    if {$none && [llength $capacitors] > 0} {
+        error "[count [llength $capacitors] {MIM capacitor}] where none is drawn"
+    }
+    if {!$none && [llength $capacitors] == 0} {
         error "no MIM capacitor"
     }
     return [list $capacitors $straddles]
@@ -84,13 +88,18 @@ proc capm10::lines {path capacitors straddles} {
 
 # Every file is checked, and the worst outcome sets the exit status
 proc capm10::main {paths} {
-    if {[llength $paths] == 0} {
-        puts "usage: tclsh capm10.tcl FILE.gds ..."
+    if {[llength [lsearch -all -inline -not -exact $paths --no-mim]] == 0} {
+        puts "usage: tclsh capm10.tcl FILE.gds ... \[--no-mim FILE.gds ...\]"
         return 2
     }
     set status 0
+    set none 0
     foreach path $paths {
-        if {[catch {parse [klayout_report $path]} result]} {
+        if {$path eq "--no-mim"} {
+            set none 1
+            continue
+        }
+        if {[catch {parse [klayout_report $path] $none} result]} {
             puts "$path: cannot check: $result"
             set status 2
             continue

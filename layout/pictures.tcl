@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# pictures.tcl    PNG pictures of the built pixel and tile
+# pictures.tcl    PNG pictures of the built layouts
 # ---------------------------------------------------------------------------
-# Renders build/layout/pixel.gds and pixel_tile.gds with KLayout in batch
+# Renders the pixel, the tile and the drawn edge blocks with KLayout in batch
 # mode and the kit's layer colours, into doc/images/*.png, which are
 # committed for the README. KLayout is used
 # because Magic's own "plot pnm" drew a blank picture without a display.
@@ -27,10 +27,15 @@ view.load_layout(source, True)
 view.load_layer_props(colours)
 view.max_hier()
 view.zoom_fit()
-view.save_image(picture, int(size), int(size))}
+box = view.cellview(0).layout().top_cell().dbbox()
+width = int(size) if float(scale) == 0 else int(round(box.width() * float(scale)))
+height = int(size) if float(scale) == 0 else int(round(box.height() * float(scale)))
+view.save_image(picture, width, height)}
 close $channel
 
-foreach {cell size} {pixel 600 pixel_tile 800} {
+# square pictures of the pixel and tile; the tall edge blocks at 6 pixels
+# an um, so that their floorplans keep their shape
+foreach {cell size scale} {pixel 600 0 pixel_tile 800 0 current_dac 0 6 bias 0 6} {
     set source [file join $build $cell.gds]
     if {![file readable $source]} {
         puts stderr "pictures.tcl: no $source; run make layout first"
@@ -40,7 +45,7 @@ foreach {cell size} {pixel 600 pixel_tile 800} {
     set picture [file join $images $cell.png]
     file delete $picture
     exec klayout -b -rd source=$source -rd colours=$colours -rd picture=$picture \
-        -rd size=$size -r $macro >@ stdout 2>@ stderr
+        -rd size=$size -rd scale=$scale -r $macro >@ stdout 2>@ stderr
     if {![file exists $picture] || [file size $picture] == 0} {
         puts stderr "pictures.tcl: KLayout wrote no $picture"
         exit 1

@@ -143,6 +143,17 @@ test capm10-no-cap "a layout with no capacitor is an error" -body {
 } -result "exit 2
 capm10_no_cap.gds: cannot check: no MIM capacitor"
 
+test capm10-no-mim "a block drawn without a capacitor holds none" -body {
+    check [layout_of capm10_plate] --no-mim [layout_of capm10_no_cap]
+} -result "exit 0
+capm10_plate.gds: 0 straddles, 1 capacitor
+capm10_no_cap.gds: 0 straddles, 0 capacitors"
+
+test capm10-no-mim-found "a capacitor in a block drawn without one is an error" -body {
+    check --no-mim [layout_of capm10_plate]
+} -result "exit 2
+capm10_plate.gds: cannot check: 1 MIM capacitor where none is drawn"
+
 test capm10-missing "a missing file is an error" -body {
     check missing.gds
 } -result "exit 2
@@ -161,7 +172,12 @@ garbled.gds: cannot check: KLayout failed on garbled.gds: *unknown format*"
 test capm10-no-files "no file given is an error" -body {
     check
 } -result "exit 2
-usage: tclsh capm10.tcl FILE.gds ..."
+usage: tclsh capm10.tcl FILE.gds ... \[--no-mim FILE.gds ...\]"
+
+test capm10-no-files-after-flag "a flag alone is no file" -body {
+    check --no-mim
+} -result "exit 2
+usage: tclsh capm10.tcl FILE.gds ... \[--no-mim FILE.gds ...\]"
 
 # ---------------------------------------------------------------------------
 # KLayout's report

@@ -10,6 +10,20 @@ source [file join $root wells wells.tcl]
 set cases [file join $root tests cases]
 set cells [wells::read_file [file join $cases wells_cells.spice]]
 
+set tables [file join [temporaryDirectory] well_tables]
+file mkdir $tables
+foreach cell {current_dac bias} {
+    file copy -force [file join $cases wells_$cell.wells] [file join $tables $cell.wells]
+}
+set wells::tables $tables
+
+proc table {text} {
+    global tables
+    set channel [open [file join $tables current_dac.wells] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # sum of the areas on one card in a cell's junction lines
 proc area_of {cell card} {
     set total 0.0
@@ -25,22 +39,40 @@ proc area_of {cell card} {
 # Junctions
 # ---------------------------------------------------------------------------
 
-test wells-dac-count "24 p-wells and one deep n-well in the DAC" -body {
+test wells-dac-count "one junction a p-well and one for the deep n-well" -body {
     set lines [wells::junction_lines current_dac]
     list [llength [lsearch -all $lines *_pw2dn*]] [llength [lsearch -all $lines *_ps2dn*]]
-} -result {24 1}
+} -result {3 1}
 
-test wells-dac-area "DAC p-well area, four rows of binary wells" -body {
-    area_of current_dac pw2dn
-} -result 2025.12
+test wells-dac-area "p-well areas from the layout's table" -body {
+    list [area_of current_dac pw2dn] [area_of current_dac ps2dn]
+} -result {67.50 900.00}
 
-test wells-bias-lines "bias wells on the cascode sources, cathodes on vdd" -body {
+test wells-bias-lines "bias wells on the cascode sources, cathodes on vdd, substrate under the deep n-well" -body {
     lmap line [wells::junction_lines bias] {lrange $line 1 2}
 } -result {{diode vdd} {vsink vdd} {prefsink vdd} {vss vdd}}
 
-test wells-unknown-cell "a cell with no planned wells is an error" -body {
+test wells-no-table "a cell with no well table is an error" -body {
     wells::junction_lines level_shifter
-} -returnCodes error -result "no junctions planned for level_shifter"
+} -returnCodes error -match glob -result "no well table *level_shifter.wells"
+
+test wells-garbled-table "a garbled area is an error" -body {
+    table "casc\[0\] 20.5x 18.2\ndeep_nwell 900 120\n"
+    wells::junction_lines current_dac
+} -cleanup {
+    file copy -force [file join $cases wells_current_dac.wells] [file join $tables current_dac.wells]
+} -returnCodes error -match glob -result "unparsed line in *: 'casc?0? 20.5x 18.2'"
+
+test wells-no-deep-well "a table without its deep n-well is an error" -body {
+    table "casc\[0\] 20.5 18.2\ncasc\[1\] 27.0 21.0\n"
+    wells::junction_lines current_dac
+} -cleanup {
+    file copy -force [file join $cases wells_current_dac.wells] [file join $tables current_dac.wells]
+} -returnCodes error -match glob -result "*needs one deep n-well and its p-wells"
+
+test wells-models-leakage "the cards add no capacitance of their own" -body {
+    llength [lsearch -all [wells::model_lines] *_mult=0]
+} -result 4
 
 test wells-added-in-cell "junctions go inside bias alone, before its .ends" -body {
     set text [wells::add_junctions $cells bias]

@@ -5,8 +5,9 @@
 # Usage: tclsh wells/wells.tcl              every bench at every corner
 #        tclsh wells/wells.tcl one BENCH CORNER
 # signoff sim runs each bench as it stands and writes its deck. A copy of
-# that deck then runs in ngspice with the junctions added to the DAC and the
-# bias, on the kit's own ngspice cards, and both sets of figures are printed.
+# that deck then runs in ngspice with the leakage of the isolated wells'
+# junctions added to the extracted DAC and bias, on the kit's own ngspice
+# cards, and both sets of figures are printed.
 
 namespace eval wells {
     variable benches {monitor settling startup copier}
@@ -15,38 +16,8 @@ namespace eval wells {
     variable folder build/wells
     variable script [file normalize [info script]]
 
-    # planned wells: cell, anode, card, area (um^2), perimeter (um)
-    variable junctions {
-        current_dac col0   pw2dn   20.54  18.18
-        current_dac dump0  pw2dn   20.54  18.18
-        current_dac rcol0  pw2dn   20.54  18.18
-        current_dac rdump0 pw2dn   20.54  18.18
-        current_dac col1   pw2dn   27.26  21.38
-        current_dac dump1  pw2dn   27.26  21.38
-        current_dac rcol1  pw2dn   27.26  21.38
-        current_dac rdump1 pw2dn   27.26  21.38
-        current_dac col2   pw2dn   40.70  27.78
-        current_dac dump2  pw2dn   40.70  27.78
-        current_dac rcol2  pw2dn   40.70  27.78
-        current_dac rdump2 pw2dn   40.70  27.78
-        current_dac col3   pw2dn   67.58  40.58
-        current_dac dump3  pw2dn   67.58  40.58
-        current_dac rcol3  pw2dn   67.58  40.58
-        current_dac rdump3 pw2dn   67.58  40.58
-        current_dac col4   pw2dn  121.34  66.18
-        current_dac dump4  pw2dn  121.34  66.18
-        current_dac rcol4  pw2dn  121.34  66.18
-        current_dac rdump4 pw2dn  121.34  66.18
-        current_dac col5   pw2dn  228.86 117.38
-        current_dac dump5  pw2dn  228.86 117.38
-        current_dac rcol5  pw2dn  228.86 117.38
-        current_dac rdump5 pw2dn  228.86 117.38
-        current_dac vss    ps2dn 3605.67 322.68
-        bias        diode    pw2dn  228.86 117.38
-        bias        vsink    pw2dn  228.86 117.38
-        bias        prefsink pw2dn  121.34  66.18
-        bias        vss      ps2dn 1196.13 308.14
-    }
+    # the layout scripts write the wells they draw here, one file a cell
+    variable tables build/layout
 }
 
 # ---------------------------------------------------------------------------
@@ -66,19 +37,44 @@ proc wells::write_file {path text} {
     close $channel
 }
 
+# Wells of a drawn cell as {anode card area perimeter}, from the table its
+# layout script writes: "NET AREA PERIMETER" for each isolated p-well and
+# "deep_nwell AREA PERIMETER" for the deep n-well, in um^2 and um.
+proc wells::junctions {cell} {
+    variable tables
+    set path [file join $tables $cell.wells]
+    if {![file readable $path]} {
+        error "no well table $path"
+    }
+    set found {}
+    set deep 0
+    foreach line [split [string trim [read_file $path]] \n] {
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)$} $line -> net area perimeter]
+            || ![string is double -strict $area] || ![string is double -strict $perimeter]
+            || $area <= 0 || $perimeter <= 0} {
+            error "unparsed line in $path: '$line'"
+        }
+        if {$net eq "deep_nwell"} {
+            incr deep
+            lappend found [list vss ps2dn $area $perimeter]
+        } else {
+            lappend found [list $net pw2dn $area $perimeter]
+        }
+    }
+    if {$deep != 1 || [llength $found] < 2} {
+        error "$path needs one deep n-well and its p-wells"
+    }
+    return $found
+}
+
 # Every deep n-well is tied to vdd, so each junction's cathode is vdd.
 proc wells::junction_lines {cell} {
-    variable junctions
     set lines {}
-    foreach {owner anode card area perimeter} $junctions {
-        if {$owner ne $cell} {
-            continue
-        }
-        set name [expr {$card eq "ps2dn" ? "ddeep_well" : "dwell_$anode"}]
+    set index 0
+    foreach junction [junctions $cell] {
+        lassign $junction anode card area perimeter
+        set name [expr {$card eq "ps2dn" ? "ddeep_well" : "dwell[incr index]"}]
         lappend lines "$name $anode vdd sky130_fd_pr__model__parasitic__diode_$card area=$area pj=$perimeter"
-    }
-    if {![llength $lines]} {
-        error "no junctions planned for $cell"
     }
     return $lines
 }
@@ -113,19 +109,19 @@ proc wells::replace_subcircuit {text cell netlist} {
     return [string replace $text $from $to [string range $netlist $start $end]]
 }
 
-# The kit's ngspice cards take their corner from the combined library's
-# junction parameters, so that cj and cjsw equal the combined cards'.
+# The extraction already holds the wells' junction capacitance, so the kit's
+# ngspice cards add their leakage alone: their capacitance multipliers are 0.
 proc wells::model_lines {} {
     set cards $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/parasitics
     set prefix sky130_fd_pr__model__parasitic__diode
     return [list \
-        "* isolated-well junctions on the kit's ngspice cards" \
+        "* leakage of the isolated-well junctions on the kit's ngspice cards" \
         ".include $cards/${prefix}_pw2dn.model.spice" \
         ".include $cards/${prefix}_ps2dn.model.spice" \
-        ".param ${prefix}_pw2dn__ajunction_mult={sw_pw_dnw_cj/3.8945e-4}" \
-        ".param ${prefix}_pw2dn__pjunction_mult={sw_func_pw_dnw_cj}" \
-        ".param ${prefix}_ps2dn__ajunction_mult={sw_dnw_sub_cj/7.8544e-5}" \
-        ".param ${prefix}_ps2dn__pjunction_mult={sw_func_dnw_sub_cj}"]
+        ".param ${prefix}_pw2dn__ajunction_mult=0" \
+        ".param ${prefix}_pw2dn__pjunction_mult=0" \
+        ".param ${prefix}_ps2dn__ajunction_mult=0" \
+        ".param ${prefix}_ps2dn__pjunction_mult=0"]
 }
 
 # the deck with the models of the junctions before its cells
@@ -140,7 +136,7 @@ proc wells::write_netlists {} {
     variable folder
     file mkdir $folder
     foreach cell {current_dac bias} {
-        set text [read_file build/subckt/$cell.spice]
+        set text [read_file build/pex/$cell.spice]
         write_file [file join $folder $cell.spice] [add_junctions $text $cell]
     }
 }

@@ -144,6 +144,8 @@ xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 405u uic
 
 .control

@@ -114,6 +114,8 @@ rwrite_other nwrite_other write_other 1k
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 200u uic
 
 .control

@@ -53,6 +53,8 @@ xled nled 0 led vf=3.0
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 130u uic
 
 .control

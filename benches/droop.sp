@@ -55,6 +55,8 @@ xled_b nled_b 0 led vf=3.0
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 1u 16.94m 0 2u uic
 
 .control

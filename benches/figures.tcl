@@ -288,6 +288,68 @@ proc figures::settling {records} {
     print error_code8_pct [error_pct $short $long]
 }
 
+# recovery CODE I_SHORT I_LONG; col COL_PRE_SHORT COL_END_SHORT COL_PRE_LONG
+# COL_END_LONG: code N in a 15 us row and in a 150 us row, both after a code 63
+# row. The long row's col before its gate sample is the final gate voltage,
+# against which the short row's precharge and sample are printed in mV.
+proc figures::recovery {records} {
+    lassign [lindex [select $records recovery 3] 0] code short long
+    lassign [lindex [select $records col 4] 0] pre_short end_short pre_long end_long
+    if {$code < 1 || $code > 63 || $code != int($code)} {
+        error "not a DAC code: $code"
+    }
+    print code [expr {int($code)}]
+    print error_pct [error_pct $short $long]
+    print precharge_error_mv [expr {1e3 * ($pre_short - $end_long)}]
+    print sample_error_mv [expr {1e3 * ($end_short - $end_long)}]
+}
+
+# code CODE I_COL I_REP NBIAS: the DAC's output current at each code with col
+# and rep held at a fixed voltage. Each code's error against CODE times the
+# 31.25 nA LSB is printed, and a carry counts as non-monotonic when the upper
+# code's current does not exceed the lower one's.
+proc figures::dac_codes {records} {
+    set lsb [expr {1e-6 / 32}]
+    set currents {}
+    foreach record [select $records code 4] {
+        lassign $record code col rep nbias
+        if {$code != int($code) || $code < 1 || $code > 63} {
+            error "not a DAC code: $code"
+        }
+        set code [expr {int($code)}]
+        if {[dict exists $currents $code]} {
+            error "code $code read twice"
+        }
+        dict set currents $code $col
+    }
+    foreach code {1 2 3 4 7 8 15 16 31 32 63} {
+        if {![dict exists $currents $code]} {
+            error "no reading at code $code"
+        }
+    }
+
+    # a run that lost its bias shows a full-scale current far from 1.97 uA
+    set full [dict get $currents 63]
+    if {abs($full / (63 * $lsb) - 1.0) > 0.2} {
+        error "code 63 current [format %.4g $full] A is not within 20 % of 63 LSB"
+    }
+
+    set errors {}
+    foreach code {1 2 4 8 16 32 63} {
+        set error [error_pct [dict get $currents $code] [expr {$code * $lsb}]]
+        print error_code${code}_pct $error
+        lappend errors $error
+    }
+    print worst_error_pct [worst $errors]
+    set total 0
+    foreach {lower upper} {1 2 3 4 7 8 15 16 31 32} {
+        set flat [expr {[dict get $currents $upper] <= [dict get $currents $lower]}]
+        print nonmonotonic_$upper $flat
+        incr total $flat
+    }
+    print nonmonotonic $total
+}
+
 # droop CASE I_START I_END, for the LED held on and held off
 proc figures::droop {records} {
     set changes {}
@@ -542,7 +604,7 @@ proc figures::startup {columns} {
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     lassign $argv bench path
-    set benches {column copier tile settling droop vf monitor testmode loop startup}
+    set benches {column copier tile settling recovery dac_codes droop vf monitor testmode loop startup}
     if {[llength $argv] != 2 || $bench ni $benches} {
         puts stderr "usage: figures.tcl [join $benches |] FILE"
         exit 2

@@ -158,6 +158,10 @@ xdriver15 prog_gate_b15 prog_dummy15 prog_col_b15 write15 mon_sel_b15 row_driver
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* Sparse solver, not KLU: at ff, 70 C, the run with KLU took longer than
+* with Sparse, as the test-mode run did, whose KLU steps failed to converge
+* while the monitor line climbed (design note "Column bench run time",
+* section "The test-mode run at 70 C").
 .tran 10n 875u uic
 
 .control

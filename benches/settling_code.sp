@@ -60,6 +60,8 @@ xled_b nled_b 0 led vf=3.0
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 320u uic
 
 .control

@@ -68,8 +68,14 @@ vrep_slow rep_slow 0 pwl(0 0 {tslow} {0.6*vdd})
 * Run and waveforms
 * ---------------------------------------------------------------------------
 * The run goes 0.6 ms past the slow ramp, so that both currents have settled
-* well before its end.
+* well before its end. At the sign-off's reltol of 1e-4 the fast copy's DAC
+* current sat 0.7 % low for 1 ms at ss and fs and then jumped to its value,
+* which read as no settling at all, so this bench solves to 1e-5 (design note
+* "Start-up bench tolerance with the unit-sink DAC").
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
+.option reltol=1e-5
 .tran 0.1u 1.6m uic
 
 .control

@@ -253,6 +253,10 @@ xpixel15 vdd_pixel15 0 col vcas data data_b monl led15 prog_gate_b15 prog_dummy1
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* Sparse solver, not KLU: at ff and sf, while the monitor line climbs from
+* its park at the first selection, KLU's steps failed to converge and the run
+* crawled (design note "Column bench run time", section "The test-mode run
+* at 70 C").
 .tran 10n {tstop} uic
 
 .control

@@ -101,6 +101,8 @@ xdriver3 prog_gate_b3 prog_dummy3 prog_col_b3 write3 mon_sel_b3 row_driver t0={t
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* Sparse solver, not KLU (design note "Column bench run time", section
+* "The test-mode run at 70 C").
 .tran 10n 200u uic
 
 .control

@@ -45,6 +45,8 @@ xled nled 0 led vf=2.5
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 145u uic
 
 .control

@@ -49,6 +49,8 @@ xled nled 0 led vf=2.5
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n 180u uic
 
 .control

@@ -108,6 +108,8 @@ xled_other led_other 0 led vf=3.0
 * Run and measures
 * ---------------------------------------------------------------------------
 
+* KLU solver, for the extracted DAC (design note "Column bench run time")
+.option klu
 .tran 10n {tend} uic
 
 .control

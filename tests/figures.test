@@ -67,6 +67,32 @@ test settling-sign "short row against the long row" -body {
     near [dict get [figures_of settling settling_known.txt] error_code8_pct] -1.0
 } -result 1
 
+test recovery-sign "short row against the long row, col against the long row's final gate" -body {
+    set found [figures_of recovery recovery_known.txt]
+    list [dict get $found code] [near [dict get $found error_pct] 3.33333] \
+        [near [dict get $found precharge_error_mv] 30.0] [near [dict get $found sample_error_mv] 10.5]
+} -result {1 1 1 1}
+
+test dac-codes-errors "each code against its own number of LSBs, with its sign" -body {
+    set found [figures_of dac_codes dac_codes_known.txt]
+    set errors {}
+    foreach code {1 2 4 8 16 32 63} {
+        lappend errors [near [dict get $found error_code${code}_pct] \
+            [dict get {1 2.0 2 -1.0 4 0.5 8 -1.0 16 -2.0 32 -3.125 63 0.0} $code]]
+    }
+    lappend errors [near [dict get $found worst_error_pct] -3.125]
+} -result {1 1 1 1 1 1 1 1}
+
+test dac-codes-carries "a carry whose upper code does not rise is counted, in either order" -body {
+    set counts {}
+    foreach name {dac_codes_known.txt dac_codes_reordered.txt} {
+        set found [figures_of dac_codes $name]
+        lappend counts [dict get $found nonmonotonic_2] [dict get $found nonmonotonic_16] \
+            [dict get $found nonmonotonic_32] [dict get $found nonmonotonic]
+    }
+    set counts
+} -result {0 0 1 1 0 0 1 1}
+
 test droop-falling "a falling current is a positive droop" -body {
     near [dict get [figures_of droop droop_falling.txt] droop_pct] 8.0
 } -result 1
@@ -164,6 +190,13 @@ foreach {name bench file} {
     testmode-stale-strobe testmode testmode_stale.txt
     testmode-unselected testmode testmode_unselected.txt
     testmode-garbled testmode testmode_garbled.txt
+    recovery-no-col recovery recovery_no_col.txt
+    recovery-not-a-code recovery recovery_not_code.txt
+    dac-codes-missing-code dac_codes dac_codes_no_code16.txt
+    dac-codes-twice dac_codes dac_codes_twice.txt
+    dac-codes-lost-bias dac_codes dac_codes_lost_bias.txt
+    dac-codes-garbled dac_codes dac_codes_garbled.txt
+    dac-codes-missing-file dac_codes no_such_file.txt
 } {
     test fails-$name "a bad input exits non-zero and prints no figure" -body {
         set status [catch {exec tclsh $script $bench [file join $cases $file]} output]

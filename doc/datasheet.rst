@@ -5,17 +5,24 @@
 biolux-column datasheet
 =======================
 
-Every figure below comes from the CI run of 2026-12-23 (`bash .ci/run` in a
-fresh clone, `signoff run signoff/column.toml` and
-`signoff run signoff/pixel_tile.toml`), unless a table or plot names another
-run. The copier, forward-voltage and held-frame plots and the
-programming-noise estimate come from runs outside CI on the same design,
-made on 2026-12-23 by `make curves-copier curves-vf curves-held
-curves-monitor curves-linearity noise` and drawn by `make plots`. The
-30-sample mismatch run was not made again on this pixel and comes from the
-run of 2026-12-22 on the previous drawing of the pixel (242 fF). Each table and
-plot says whether its figures come from the extracted pixel, the schematic
-or the real-number model.
+Every figure below comes from the CI run of 2026-12-24 (`bash .ci/run` in a
+fresh clone with an empty HOME, with the drawn DAC and bias), unless a table
+or plot names another run. In that run every row of `signoff run
+signoff/column.toml` was met (SIGNOFF PASS, as did signoff/pixel_tile.toml,
+signoff/current_dac.toml and signoff/bias.toml in the same run). Its analog
+figures come from the extracted pixel at every site and the merged
+extractions of the drawn DAC and bias, with the precharge buffer, the level
+shifters and the conveyor from their schematics, which is why signoff
+reports those rows as met on the schematic. The copier, forward-voltage,
+held-frame, monitor and linearity plots and the programming-noise estimate
+come from runs outside CI made on 2026-12-23 before the DAC's redesign, with
+the column edge from its earlier schematics, by `make curves-copier
+curves-vf curves-held curves-monitor curves-linearity noise`, drawn by `make
+plots`, and were not made again on the new DAC. The 30-sample mismatch run
+of the column comes from the run of 2026-12-22 on the previous drawing of
+the pixel (242 fF) and the earlier DAC. Each table and plot says whether its
+figures come from the extracted layout, the schematic or the real-number
+model.
 
 1. Description
 --------------
@@ -31,9 +38,12 @@ mismatch cancel and no per-pixel trim is needed. A one-bit latch in the pixel sw
 Features:
 
 - LED current 31.25 nA to 1.97 uA in 64 steps, set by the DAC code
-- spread over the column at code 32 of 0.14 % (3 sigma, 30 mismatch
+- spread over the column at code 32 of 0.085 % (3 sigma, 10 mismatch
   samples), untrimmed, and programming noise of 0.057 % rms at code 32
-- copier error within 0.9 % at codes 8 and 63 over the five corners, with
+- column to column, the bias and DAC within 1.8 % (3 sigma) at code 1 and
+  0.51 % at code 32, every sample monotonic at the major carries
+- a low code after a full-scale row within 0.37 % in a 15 us row
+- copier error within 1 % at codes 8 and 63 over the five corners, with
   10 ns row-strobe edges and latch writes of other rows in the slot
 - 18 latch writes of other rows in each 15 us row slot
 - droop under 0.3 % over a 16.7 ms frame at 70 C
@@ -41,6 +51,8 @@ Features:
 - test mode that copies each pixel's current to a monitor pin for wafer test
 - 25 um by 25 um pixel with an 8.4 um by 8.4 um LED pad on metal 5, its
   held gate shielded from the bonded LED array
+- DAC and bias drawn at the 25 um column pitch, 538.78 um and 226.34 um
+  tall
 
 2. Block diagram
 ----------------
@@ -117,48 +129,55 @@ mon voltage                 1.5    2.5     3.5    V
 
 The characteristics over the five corners are given in the following table,
 from the CI run's spec/values.csv. The analog figures come from the
-extracted pixel at every site with the column edge simulated from its
-schematics. Typical is the tt corner, and for the monitor the worst of its
+extracted pixel at every site and the extracted DAC and bias, with the rest
+of the column edge simulated from its schematics. Typical is the tt corner, and for the monitor the worst of its
 nine points at tt. Droop and the monitor are taken at 70 C at every corner.
 
 ====================================================== ======== ======== ======== ====== =============
 Parameter                                              Min      Typ      Max      Unit   Limit
 ====================================================== ======== ======== ======== ====== =============
-mean LED current, code 32                                       0.99268           uA     0.95 to 1.05
-spread, pooled relative variance, code 32, 10 samples           0.0020            %^2    at most 1
-copier error, code 8                                   0.387    0.575    0.854    %      -3 to 3
-copier error, code 63                                  0.175    0.265    0.366    %      -3 to 3
-copier error, code 1, after a code 63 row (own row)    1.554    1.883    2.602    %      -3 to 3
-droop over 16.7 ms, code 32, 70 C                      0.150    0.177    0.210    %      at most 5
-code 8 settling error in a 15 us row                   0.312    0.341    0.370    %      -2 to 2
-LED current change, vf 2.5 to 3.5 V, code 32 (ss)                        0.042    %      at most 2
-monitor reading error, codes 8 to 63, 70 C             -0.366   -0.075   0.010    %      -1 to 1
-monitor reading against display current (own row)      -0.680   -0.370   -0.295   %      -1 to 1
-display-mode overhead current                                   11.1              uA     at most 40
-precharge loop phase margin                            77.7     78.3     79.1     deg    at least 60
+mean LED current, code 32                                       0.99599           uA     0.95 to 1.05
+spread, pooled relative variance, code 32, 10 samples           0.00080           %^2    at most 1
+copier error, code 8                                   0.411    0.627    0.954    %      -3 to 3
+copier error, code 63                                  0.179    0.266    0.361    %      -3 to 3
+copier error, code 1, after a code 63 row (own row)    0.934    1.288    1.934    %      -3 to 3
+droop over 16.7 ms, code 32, 70 C                      0.150    0.172    0.261    %      at most 5
+code 8 settling error in a 15 us row                   0.144    0.158    0.179    %      -2 to 2
+LED current change, vf 2.5 to 3.5 V, code 32 (ss)                        0.040    %      at most 2
+monitor reading error, codes 8 to 63, 70 C             -0.369   -0.075   0.010    %      -1 to 1
+monitor reading against display current (own row)      -0.684   -0.371   -0.295   %      -1 to 1
+display-mode overhead current                                   10.9              uA     at most 40
+precharge loop phase margin                            80.5     81.2     82.0     deg    at least 60
 conveyor loop phase margin                             88.9     89.0     89.2     deg    at least 60
-start-up time, DAC at code 63 within 0.5 %             30.3     39.2     44.6     us     at most 100
+start-up time, DAC at code 63 within 0.5 %             46.6     51.4     55.7     us     at most 100
 PWM states differing from the written bit-planes       0        0        0        pixels at most 0
+DAC spread at code 1, 3 sigma band, 30 samples (own)   -1.78             1.34     %      -3 to 3
+DAC spread at code 32, 3 sigma band, 30 samples (own)  -0.51             0.44     %      -1 to 1
+code 1 after a code 63 row, 15 us row (own)            0.317    0.317    0.364    %      -2 to 2
 ====================================================== ======== ======== ======== ====== =============
 
-Every bench drives the row strobes with the datasheet's 10 ns edges and
-250 ns latch writes (section 6). The copier bench programs codes 8, 63 and 1
-in turn, and in every slot writes another row's latch once at the end of the
+Every bench drives the row strobes with the datasheet's 10 ns edges and 250
+ns latch writes (section 6). The copier bench programs codes 8, 63 and 1 in
+turn, and in every slot writes another row's latch once at the end of the
 first part of the write window and once at the start of the second, with
 data and data_b swinging the full supply, so the copier rows include both
-writes. Its code 1 slot follows the code 63 slot, so it also carries the
-DAC's slow recovery after a step down (section 11). The spread of
-0.0020 %^2 is a 3 sigma spread of 0.14 % of the LED current. The tile of 2
-by 4 extracted pixels gives a copier error at code 8 of 0.37 % (ss), 0.56 %
-(tt) and 0.88 % (ff) for a pixel programmed between two neighbours at
-code 63 (`signoff run signoff/pixel_tile.toml`).
+writes. Its code 1 slot follows the code 63 slot, so it also carries what is
+left of the DAC's recovery after a step down, at most 0.37 % (section 11).
+The spread of 0.00080 %^2 is a 3 sigma spread of 0.085 % of the LED current.
+The tile of 2 by 4 extracted pixels, programmed by the extracted DAC and
+bias, gives a copier error at code 8 of 0.61 % (tt), 0.40 % (ss) and 0.95 %
+(ff) for a pixel programmed between two neighbours at code 63 (`signoff run
+signoff/pixel_tile.toml`). The rows marked own are the project's, and the
+DAC's spread rows give the mean less and plus 3 sigma as the least and
+greatest.
 
 The spread over 30 mismatch samples and the programming noise, from runs
 outside CI (section 10), are given in the following table, at tt. The
-programming noise comes from this pixel. The mismatch run was not made again
-on it and comes from the previous drawing of the pixel (242 fF), whose
-spread in the CI run's 10 samples (0.0020 %^2) equals this pixel's. The
-noise is an estimate from .noise.
+programming noise comes from this pixel with the earlier DAC. The mismatch
+run was not made again on it and comes from the previous drawing of the
+pixel (242 fF) and the earlier DAC, whose spread in its CI run's 10 samples
+was 0.0020 %^2, against 0.00080 %^2 in this CI run. The noise is an
+estimate from .noise.
 
 =================================================== ======== ====== ================
 Parameter                                           Typ      Unit   Run
@@ -278,17 +297,17 @@ leaves no route violation, with setup slack of 77.6 ns (slow) and 79.0 ns
 
 In the transistor run driven by the sequencer's logic (bench testmode),
 every one of the sixteen readings lies within 1 % of its pixel's own current
-at every corner. The worst reading errors are given in the following table,
-from the extracted pixel at every site with the column edge from its
-schematics.
+at every corner. The worst reading errors of the CI run are given in the
+following table, from the extracted pixel at every site and the extracted
+DAC and bias.
 
 ====== ================== ===============
 Corner Pixels outside 1 % Worst error (%)
 ====== ================== ===============
-tt     0                  -0.059
-ss     0                  -0.047
+tt     0                  -0.061
+ss     0                  -0.048
 ff     0                  -0.176
-sf     0                  -0.367
+sf     0                  -0.369
 fs     0                  -0.045
 ====== ================== ===============
 
@@ -303,15 +322,16 @@ display mode. The monitor bench therefore also measures row 0's supply
 current at codes 8 and 63 just before each selection, with the pixel
 unselected and its output held at vtest by a bench probe, and compares the
 reading with it (the project's row monitor_display). The worst difference
-at each corner is given in the following table (70 C, extracted pixel).
+at each corner is given in the following table (70 C, extracted pixel, DAC
+and bias).
 
 ====== ===========================================
 Corner Reading against display current, worst (%)
 ====== ===========================================
-tt     -0.370
+tt     -0.371
 ss     -0.295
-ff     -0.530
-sf     -0.680
+ff     -0.532
+sf     -0.684
 fs     -0.304
 ====== ===========================================
 
@@ -340,20 +360,21 @@ CI run.
 ====== ================= =================== ============= ========= =========
 Corner Transistors (uA)  Model agreement (%) Limit (%)     INL (LSB) DNL (LSB)
 ====== ================= =================== ============= ========= =========
-tt     1.00242           0.020               -2 to 2       0.008     -0.014
-ss     1.00156           -0.028              -2 to 2       -0.074    0.115
-ff     1.00372           0.058               -2 to 2       0.074     -0.119
-sf     1.00188           -0.025              -2 to 2       0.152     -0.242
-fs     1.00301           0.060               -2 to 2       -0.167    0.264
+tt     1.00192           0.005               -2 to 2       0.002     -0.004
+ss     1.00045           -0.039              -2 to 2       0.005     -0.009
+ff     1.00325           0.051               -2 to 2       0.001     -0.001
+sf     1.00147           -0.034              -2 to 2       0.001     -0.001
+fs     1.00173           0.048               -2 to 2       0.006     -0.011
 ====== ================= =================== ============= ========= =========
 
-The model's DAC INL and DNL over the 64 codes are plotted below at the five
-corners, from the bit weights that the model bench measured at each corner
-(`make curves-linearity`, which runs the model bench and then the model's
-linearity testbench on each corner's parameter file). The largest INL and
-DNL magnitudes equal the table's at every corner, within 0.17 LSB and
-0.27 LSB (fs). The largest DNL step is at code 32, where bit 5 takes over
-from bits 0 to 4.
+The model's DAC INL and DNL over the 64 codes of the earlier DAC are
+plotted below at the five corners, from the bit weights that the model
+bench measured at each corner (`make curves-linearity`, made before the
+DAC's redesign and not again on the new DAC, whose table above gives at
+most 0.006 LSB of INL and 0.011 LSB of DNL). On the earlier DAC the
+largest INL and DNL magnitudes were within 0.17 LSB and 0.27 LSB (fs), and
+the largest DNL step was at code 32, where bit 5 takes over from bits 0
+to 4.
 
 .. image:: images/dac_linearity.png
 
@@ -394,6 +415,40 @@ no DRC error in the kit's KLayout deck or in Magic's full rules, match their
 schematics in LVS, and pass the capm.10 check.
 
 .. image:: images/pixel.png
+
+The DAC and the bias are drawn in the same 25 um column, so that the
+columns of a display abut, and stack below the pixels, the bias at the
+bottom and the DAC on it. Lines that pass between the edge blocks run on
+metal 2 at fixed x. Their sizes are given in the following table.
+
+=========== ===== ====== ==== ==================================================
+Block       Width Height Unit Pins
+=========== ===== ====== ==== ==================================================
+current_dac 25    538.78 um   col, rep (top edge); code0 to code5, vddl, nbias,
+                                   ncasc (bottom edge)
+bias        25    226.34 um   nbias, ncasc, ntail, vcas (top edge); iref (bottom
+                                   edge)
+=========== ===== ====== ==== ==================================================
+
+vdd and vss run through both blocks, which stand 765 um below the pixels
+with the precharge buffer, the level shifters and the conveyor still to be
+drawn. The DAC holds its 24 cascodes in isolated p-wells in one deep n-well
+at its foot, then a steering band of 6.44 um a bit, and then the unit
+array: four rows of 32 unit stripes (replica, main, main, replica), each
+stripe one unit sink under five poly sheets of 20 um, with each bit's
+stripes symmetric about the row's centre, bit 0 next to it, and a dummy on
+vss above and below the rows. The bias holds its PMOS mirror, reference
+sinks, the four ncasc capacitors of 22 um a side (clear of capm.10), the
+cascodes' p-wells in a deep n-well, and a row of 32 reference units and a
+spare drawn as the DAC's. Both blocks have no DRC error in the kit's
+KLayout deck or in Magic's full rules and match their schematics in LVS
+(`signoff run signoff/current_dac.toml` and `signoff run
+signoff/bias.toml`). The floorplans are in the design note "Layout of the
+DAC and the bias". The pictures are drawn to the scale bar at their foot.
+
+.. image:: images/current_dac.png
+
+.. image:: images/bias.png
 
 10. Noise on the storage capacitor
 ----------------------------------
@@ -492,31 +547,106 @@ mean of the 30 samples) meets the specification's 3 % and the stretch of
 (0.12 % at 3 sigma), so most of the spread does not come from mismatch.
 `make mismatch JOBS=6` took 17 min 5 s with six runs side by side.
 
-11. Known limits
+11. Column-to-column matching and DAC recovery
+----------------------------------------------
+
+Every column of a display has its own bias and DAC, so their mismatch is
+the display's column-to-column spread, and it is worst at low grey. The
+bench dac_codes solves the bias and the DAC alone, with col and rep held at
+3.5 V, at codes 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63, over 30 mismatch
+samples at tt (seeds 1 to 30, the kit's mismatch as signoff draws it). Its
+rows give the mean and 3 sigma of the output against the code's own number
+of 31.25 nA steps, and count the samples in which a major carry does not
+rise. The spread before the DAC's redesign (weak-inversion unit sinks of
+W 4 um, L 10 um, from the schematics) and after it (strong-inversion unit
+sinks of five W 0.42 um, L 20 um devices in series, from the merged
+extraction of the drawn DAC and bias) is given in the following table.
+The figures before come from
+`signoff sim signoff/column.toml dac_codes --samples 30` on the design
+before the redesign, and those after from the CI run.
+
+==== ========== =========== ========= ========== =========
+Code Before,    Before,     After,    After,     Row (own)
+     low (%)    high (%)    low (%)   high (%)   (%)
+==== ========== =========== ========= ========== =========
+1    -7.91      7.67        -1.78     1.34       -3 to 3
+2    -4.38      5.12        -1.01     1.10       -3 to 3
+4    -3.31      3.48        -0.93     0.90       -3 to 3
+8    -2.23      2.38        -0.61     0.61       -3 to 3
+16   -2.09      2.09        -0.67     0.61       -3 to 3
+32   -1.54      1.80        -0.51     0.44       -1 to 1
+63   -1.29      1.47        -0.40     0.34       -3 to 3
+==== ========== =========== ========= ========== =========
+
+Low and high are the mean less and plus 3 sigma over the 30 samples, in
+percent of the code's ideal current.
+
+No sample was non-monotonic at any of the carries from code 1 to 2, 3 to 4,
+7 to 8, 15 to 16 and 31 to 32, before or after the redesign (rows
+dac_monotonic_2 to dac_monotonic_32, at most 0 of 30).
+
+The bench recovery programs code N in a 15 us row right after a row at
+code 63, and again in a 150 us row after a row at code 63, at every corner
+with the datasheet's 10 ns strobes, and compares the two LED currents. The
+figures before and after the redesign are given in the following table,
+the figures before from `signoff sim signoff/column.toml recovery --corner
+tt,ss,ff,sf,fs` on the design before it and those after from the CI run
+(extracted pixel, DAC and bias). The last two columns give col at the end
+of the precharge against its final value at code 1.
+
+====== ========= ========= ========= ========= ========= =========== ===========
+Corner Code 1    Code 1    Code 2    Code 4    Code 8    Precharge   Precharge
+       before    after     after     after     after     error,      error,
+       (%)       (%)       (%)       (%)       (%)       before (mV) after (mV)
+====== ========= ========= ========= ========= ========= =========== ===========
+tt     2.86      0.32      0.34      0.24      0.16      -6.9        -1.50
+ss     2.68      0.36      0.32      0.22      0.14      -6.8        -1.69
+ff     3.00      0.33      0.37      0.27      0.18      -7.9        -1.72
+sf     3.05      0.33      0.35      0.25      0.17      -7.9        -1.73
+fs     2.83      0.33      0.35      0.24      0.17      -6.5        -1.38
+====== ========= ========= ========= ========= ========= =========== ===========
+
+Before the redesign, codes 2, 4 and 8 took 1.26 to 1.43 %, 0.63 to 0.72 %
+and 0.31 to 0.37 %. Each bit of the DAC is now 2^k unit sinks, and the
+bias's reference diode is 32 more units, so every bit's ratio to iref is
+set by unit counts, and a 1.8 V PMOS pulls the source of a switched-off
+cascode to vddl, so that the bit stops conducting into col at the code
+change (design note "Column-to-column spread and DAC recovery").
+
+12. Known limits
 ----------------
 
-- The junctions of the isolated p-wells of the DAC and bias cascodes are not
-  in the schematics, because the combined library's junction models stop
-  every transient run. Runs with the kit's ngspice cards (`make wells`,
-  outside CI) moved the copier errors by at most 0.01 %, the monitor errors
-  by at most 0.001 %, the code 8 settling error by 0.20 to 0.29 % and the
-  start-up time by -0.6 to +3.7 us, all within their rows.
-- The column edge has no layout, so every figure uses its schematics.
+- The sign-off's extraction writes the junctions of the isolated p-wells of
+  the drawn DAC and bias as capacitance only, so their leakage reaches no
+  bench, and the combined library's junction models stop every transient
+  run. Runs with the kit's ngspice cards on the drawn blocks (`make wells`
+  and its one-bench mode, outside CI) moved the code 8 settling error by at
+  most 0.03 %, the copier errors at every corner by at most 0.025 % (code
+  1, sf), the monitor's readings by at most 0.001 % and the start-up time
+  by at most 0.09 us, every bench at every corner (design note
+  "Isolated-well junctions of the DAC and bias cascodes").
+- The precharge buffer, the level shifters and the conveyor have no layout,
+  so every figure uses their schematics, with the extracted pixel, DAC and
+  bias. The lines vcas and ntail across the DAC and the column lines from
+  the edge to row 0 are estimated loads.
+- The plots of sections 5, 7 and 8, the 30-sample mismatch run and the
+  noise estimate of section 10, the edge-time and write-window sweeps of
+  section 6 and the crossed corners were made before the DAC's redesign,
+  with the column edge from its earlier schematics, and were not made
+  again on the drawn DAC and bias.
 - The programming noise is an estimate from .noise at the operating point
   of the programming phase, not a simulation of the clocked copier
   (section 10), and the spread from transient mismatch runs carries no
   noise.
-- The runs with the isolated-well junctions (`make wells`) were made on the
-  previous drawing of the pixel and not again on this one.
-- The copier bench's code 1 slot follows a code 63 slot, and after that
-  step down the DAC's output stays high for longer than the slot (review of
-  the drawn pixel, finding D6). About half of the code 1 copier error of
-  section 5 comes from it. The DAC's recovery is not mended yet.
 - The write window (section 6) comes from single writes at swept points. Two
   or more writes in one part of the window were not simulated together.
   The window bench programs the second row in a slot at 95 us, inside the
   power-up time; that row's own current is not measured.
-- A 16-pixel run with the extracted pixel took 160 s (column bench), 259 s
-  (monitor bench) and 418 s (test-mode run) at tt on one core, on a loaded
-  machine (design note "Column bench run time"). The test-mode run is the
-  longest of the CI run.
+- The CI run of 2026-12-24 took 1 h 58 min (7,097 s) on 8 cores of a machine
+  about 2.5 times slower than the one that timed the earlier runs, far over
+  the plan's 30 minutes. On it, with eight runs side by side, the test-mode
+  run took 36 to 39 minutes a corner, the monitor bench 29 to 30 and the
+  column bench 10 to 16; the test-mode, monitor and tile benches use
+  ngspice's Sparse solver, since with KLU the test-mode run at 70 C crawled
+  and had not finished after 120 minutes (design note "Column bench run
+  time").

@@ -236,9 +236,8 @@ benches, layout scripts and extraction, with single benches at one corner
 and decks run beside them on the extracted pixel. The findings D1 to D10
 come from that reading and P1 to P5 from a reading of the changed plan by
 hand calculation. No limit was eased. Findings marked open belong to work
-that has not been built yet (the column-to-column matching of the bias and
-DAC, the drawn column edge, the column extracted as one and the
-display-width model).
+that has not been built yet (the rest of the drawn column edge, the column
+extracted as one and the display-width model).
 
 .. list-table::
    :header-rows: 1
@@ -312,22 +311,33 @@ display-width model).
        high at the gate sample, so code 1 settles to +2.74 % (ss, 0 C) and
        +2.97 % (ff, 70 C) in a 15 us row.
      - medium
-     - Open.
-     - not built yet
+     - A 1.8 V PMOS pulls the source of every switched-off cascode to vddl,
+       above ncasc, so the bit stops at the code change. Codes 1, 2, 4 and 8
+       after a code 63 row now settle within 0.4 % (design note
+       "Column-to-column spread and DAC recovery").
+     - bench recovery, the project's rows recovery_code1 to recovery_code8
+       at every corner
    * - D7
      - The bias and DAC alone over 30 mismatch samples at tt give a 3 sigma
        spread of 7.80 % at code 1, 2.30 % at code 8, 1.66 % at code 32 and
        1.38 % at code 63, which a display shows as column stripes.
      - medium
-     - Open.
-     - not built yet
+     - The DAC and the bias's reference are built from one unit sink of five
+       W 0.42 um L 20 um devices in series, in strong inversion. The bias
+       and DAC's output now lies within 1.8 % (code 1) and 0.51 % (code 32)
+       at 3 sigma, monotonic in every sample.
+     - bench dac_codes over 30 samples, the project's rows dac_spread_code1
+       to dac_spread_code63 and dac_monotonic_2 to dac_monotonic_32
    * - D8
      - The bias's ncasc capacitor (45 um a side) is wider than the kit's
        generator draws, and the conveyor's 28 um capacitor is wider than the
        column pitch.
      - low
-     - Open.
-     - not built yet
+     - The bias's ncasc capacitor is two stacks of 22 um by 22 um plates in
+       the drawn bias. The conveyor is not drawn yet, so its capacitor is
+       open.
+     - `signoff run signoff/bias.toml` (DRC of the drawn bias); the conveyor
+       is not built yet
    * - D9
      - The column bench places the extracted pixel cell by cell, so
        coupling between neighbouring pixels is seen only in the tile bench.
@@ -345,8 +355,9 @@ display-width model).
      - A switched-off DAC bit's cascode keeps charging its floating source,
        so the tail after a step down does not yield to stronger sinks.
      - high
-     - Open.
-     - not built yet
+     - The pull-ups of D6 stop the switched-off cascode at once. The
+       precharge lands within 1.8 mV of the final gate voltage at code 1.
+     - bench recovery at every corner
    * - P2
      - Code 1 settles in about 3.5 time constants of the DAC-only phase,
        and a stacked second capacitor multiplies the residue of the
@@ -367,8 +378,15 @@ display-width model).
      - CI time: series-stacked DAC units and a configuration for every
        drawn block push CI past 30 minutes.
      - medium
-     - Open.
-     - not built yet
+     - Each bit's stacks are drawn with their inner nodes joined, and the
+       extraction's equal parallel devices are merged into one device for
+       each bit, stack level and half (167 in the DAC against 1,028). The
+       transient benches use KLU for the extraction's coupled nodes, except
+       the test-mode, monitor and tile benches, which Sparse runs in
+       a fraction of KLU's time (in the test-mode run at 70 C, KLU's steps
+       failed to converge).
+     - the column bench's time (design note "Column bench run time"); the
+       CI run's time in the README
    * - P5
      - Ping-pong sub-pixels with one matrix-wide swap fall at a different
        bit of each row's rolling sequence.

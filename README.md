@@ -38,16 +38,20 @@ LED for binary-coded PWM.
 | Leaf | Source | Contents |
 |------|--------|----------|
 | pixel | xschem/pixel.sch | source W 1 L 4, cascode, gate switch with half-size dummy, column switch, stacked 242 fF and 187 fF storage capacitors, LED-enable and monitor switches, 5 V latch, LED pad on metal 5 |
-| current_dac | xschem/current_dac.sch | 6 binary-weighted cascoded NMOS bits of 31.25 nA, steered by 1.8 V logic, and a replica half |
-| bias | xschem/bias.sch | cascoded iref diode, ncasc, ntail and vcas (a PMOS diode on vdd) |
+| dac_unit | xschem/dac_unit.sch | unit sink of 31.25 nA: five nfet_g5v0d10v5 of W 0.42 um, L 20 um in series, in strong inversion |
+| current_dac | xschem/current_dac.sch | 6 binary-weighted bits of 1 to 32 unit sinks, cascoded in isolated p-wells, steered by 1.8 V logic, with 1.8 V pull-ups that stop a switched-off bit at once, and a replica half; drawn |
+| bias | xschem/bias.sch | reference diode of 32 unit sinks fed from iref, ncasc held on four MIM capacitors of 22 um a side (two stacks of a cap_mim_m3_1 and a cap_mim_m3_2), ntail and vcas; drawn |
 | precharge | xschem/precharge.sch | replica pixel, five-transistor OTA in unity gain, output switch to col |
 | level_shifter | xschem/level_shifter.sch | cross-coupled shifter with 5 V output inverters |
 | monitor_conveyor | xschem/monitor_conveyor.sch | regulated PMOS cascode in its own well, wide-swing cascoded mirror, power-down and park switch |
 
-spice/column.spice joins the leaves into the column. The pixel is drawn
-(section 4), and every bench simulates its extracted layout at each pixel
-site, so spice/wire_loads.spice holds only the estimated run of the column
-lines from the column edge to row 0.
+spice/column.spice joins the leaves into the column. The pixel, the DAC and
+the bias are drawn (section 4), and every bench simulates their extracted
+layouts, the pixel's at each of the sixteen sites. The precharge buffer,
+the level shifters and the conveyor are simulated from their schematics.
+spice/wire_loads.spice holds the estimated loads outside the drawn cells:
+the run of the column lines from the column edge to row 0, and the lines
+vcas and ntail across the drawn DAC.
 
 ## 2. Use
 
@@ -61,34 +65,50 @@ figures):
 
     make column
 
-The pixel and the 2 by 4 pixel tile, from their Magic scripts into
-build/layout/, and PNG pictures of both, drawn by layout/pictures.tcl into
-doc/images/:
+The pixel, the 2 by 4 pixel tile, the DAC and the bias, from their Magic
+scripts into build/layout/, and PNG pictures of them, drawn by
+layout/pictures.tcl into doc/images/:
 
     make layout
     make pictures
 
+The DAC and the bias extracted through the sign-off's own extraction
+(`signoff extract`), with the equal parallel devices of each sink level
+merged into one device counted by m (layout/merge_devices.tcl), into
+build/pex/, which every column bench simulates:
+
+    make pex
+
 The kit's rule capm.10 forbids a MIM capacitor to straddle n-well,
 diffusion, tap, poly, local interconnect or metal 1, and neither the kit's
 KLayout deck nor Magic's rules check it. The project checks it on the built
-pixel and tile with its own KLayout deck (layout/capm10.drc, run by
+pixel, tile and bias with its own KLayout deck (layout/capm10.drc, run by
 layout/capm10.tcl). A capacitor (capm or cap2m) straddles a layer when it
 shares some but not all of its area with it, so a well that encloses it or a
 metal 1 plate that covers it passes, and so does a shape that only touches
 its edge. Each file's straddles are printed with their layer and place in um.
 The check fails on any straddle, and also on a file that cannot be read or
-holds no MIM capacitor.
+holds no MIM capacitor, except a file given after --no-mim, which must hold
+none (the DAC).
 
     make capm
 
-The tests (the project's own tests, the capm.10 check of the pixel and
-tile, then `signoff run signoff/column.toml` and `signoff run
-signoff/pixel_tile.toml` whole, then the open items in signoff/pending, with
-a capm.10 failure reported only at the end):
+The tests (the project's own tests, the capm.10 check of the drawn cells,
+then `signoff run` whole on signoff/column.toml, signoff/pixel_tile.toml,
+signoff/current_dac.toml and signoff/bias.toml, then the open items in
+signoff/pending, with a failure reported only at the end):
 
     make test
 
 .ci/run installs what the tests use and calls `make test`.
+
+The bias and the DAC alone over 30 mismatch samples at tt (the DAC's
+column-to-column spread at seven codes and its carries), and the DAC's
+recovery after a code 63 row at every corner, both part of the column's
+sign-off, can be run alone:
+
+    signoff sim signoff/column.toml dac_codes --corner tt --samples 30
+    signoff sim signoff/column.toml recovery --corner tt,ss,ff,sf,fs
 
 The copier error against row-strobe edge time (1, 5, 10, 20 and 50 ns at
 every corner, JOBS runs at a time with 3 by default, outside CI), written to
@@ -155,63 +175,84 @@ ramp, and every transient bench starts its first row slot at 110 us.
 
 The following table is the sign-off table (spec/table.md) of the run
 `signoff run signoff/column.toml` that `bash .ci/run` made in a fresh clone
-with an empty HOME on 2026-12-23 (SIGNOFF PASS, 24 of 24 spec items passed,
-the three planted faults caught, 23 min 28 s for the whole CI script on
-8 cores). The analog figures come from the extracted pixel at all sixteen
-sites, with the column edge (bias, DAC, precharge buffer, level shifters and
-conveyor) simulated from its schematics, which is why signoff reports those
-rows as met on the schematic. Every bench drives its row strobes with the
-datasheet's 10 ns edges and 250 ns latch writes, and the copier bench writes
-another row's latch at both edges of the write window in every slot. The
-last two rows are the project's own. The model row compares the real-number
-model with the same transistors, and the sequencer rows come from its RTL on
-the model (Icarus) and from the OpenROAD flow.
+with an empty HOME on 2026-12-24, with the drawn DAC and bias (SIGNOFF PASS,
+as did signoff/pixel_tile.toml, signoff/current_dac.toml and
+signoff/bias.toml in the same run). All 40 of its spec items passed. In the
+test-mode run driven by the sequencer's logic every reading lay within 1 %
+of its pixel's current at every corner (worst -0.369 %, sf). That run, the
+monitor bench and the tile's copier bench now use ngspice's Sparse solver:
+with KLU the test-mode run at ff and sf (70 C) had not finished after 120
+minutes in the CI run of 2026-12-23, because KLU's steps failed to converge
+while the monitor line climbed from its park, and with Sparse it took 36 to
+39 minutes at every corner with eight runs side by side (design note "Column
+bench run time"). The whole CI script took 1 h 58 min (7,097 s) on 8 cores
+of a machine about 2.5 times slower than the one that timed the earlier
+runs, with one run of `make wells` beside it for its first 20 minutes, far
+over the plan's 30 minutes. The analog figures come from the extracted pixel
+at all sixteen sites and the merged extractions of the drawn DAC and bias,
+with the precharge buffer, the level shifters and the conveyor simulated
+from their schematics, which is why signoff reports those rows as met on the
+schematic. Every bench drives its row strobes with the datasheet's 10 ns
+edges and 250 ns latch writes, and the copier bench writes another row's
+latch at both edges of the write window in every slot. The rows marked own
+are the project's. The model row compares the real-number model with the
+same transistors, and the sequencer rows come from its RTL on the model
+(Icarus) and from the OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean LED current at code 32 | 0.95 to 1.05 | 0.99268 | uA | tt | met |
+| mean LED current at code 32 | 0.95 to 1.05 | 0.99599 | uA | tt | met |
 | pixel states differing from the written bit-planes | at most 0 | 0 | pixels | every corner | met |
 | test mode driven by the sequencer's logic (d_cosim) | at most 0 | 0 | pixels | every corner | met |
-| spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.0020 | %^2 | tt, mean of 10 samples | met |
-| copier error, code 8 | -3 to 3 | 0.85 | % | ff | met |
-| copier error, code 63 | -3 to 3 | 0.37 | % | ff | met |
-| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.21 | % | ff, 70 C | met |
-| code 8 settling in a 15 us row | -2 to 2 | 0.37 | % | ff | met |
-| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.042 | % | ss | met |
+| spread, pooled relative variance at code 32 | at most 1 (stretch 0.25) | 0.00080 | %^2 | tt, mean of 10 samples | met |
+| copier error, code 8 | -3 to 3 | 0.95 | % | ff | met |
+| copier error, code 63 | -3 to 3 | 0.36 | % | ff | met |
+| droop over 16.7 ms, code 32 | at most 5 (stretch 1) | 0.26 | % | ff, 70 C | met |
+| code 8 settling in a 15 us row | -2 to 2 | 0.18 | % | ff | met |
+| LED current change, vf 2.5 to 3.5 V | at most 2 | 0.040 | % | ss | met |
 | monitor reading error, codes 8 to 63 | -1 to 1 | -0.37 | % | sf, 70 C | met |
-| display-mode overhead current | at most 40 | 11.1 | uA | tt | met |
-| precharge loop phase margin | at least 60 | 77.7 | deg | ff | met |
+| display-mode overhead current | at most 40 | 10.9 | uA | tt | met |
+| precharge loop phase margin | at least 60 | 80.5 | deg | ff | met |
 | conveyor loop phase margin | at least 60 | 88.9 | deg | ff | met |
-| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 44.6 | us | fs | met |
-| model against transistors, code 32 | -2 to 2 | 0.060 | % | fs | met |
+| bias start-up, DAC at code 63 within 0.5 % | at most 100 | 55.7 | us | ss | met |
+| model against transistors, code 32 | -2 to 2 | 0.051 | % | ff | met |
 | sequencer bench failures on the model | at most 0 | 0 | | | met |
 | sequencer outputs unknown after reset | at most 0 | 0 | | | met |
 | route violations | at most 0 | 0 | | | met |
 | setup slack, slow and fast Liberty corners, 5 % derate | at least 0 | 77.56, 79.02 | ns | | met |
 | hold slack, slow and fast Liberty corners, 5 % derate | at least 0 | 0.820, 0.093 | ns | | met |
-| copier error, code 1, after a code 63 row (own) | -3 to 3 | 2.60 | % | ff | met |
+| copier error, code 1, after a code 63 row (own) | -3 to 3 | 1.93 | % | ff | met |
 | monitor reading against the display current, codes 8 and 63 (own) | -1 to 1 | -0.68 | % | sf, 70 C | met |
+| bias and DAC, 3 sigma band at code 1, 30 samples (own) | -3 to 3 | -1.78 to 1.34 | % | tt | met |
+| the same at codes 2, 4, 8, 16 and 63 (own) | -3 to 3 | -1.01 to 1.10 at code 2 | % | tt | met |
+| the same at code 32 (own) | -1 to 1 | -0.51 to 0.44 | % | tt | met |
+| samples not monotonic at carries 1-2, 3-4, 7-8, 15-16, 31-32 (own) | at most 0 | 0 | of 30 | tt | met |
+| code 1, 2, 4 and 8 in a 15 us row after a code 63 row (own) | -2 to 2 | 0.37 | % | ff, code 2 | met |
 
-In the test-mode run every reading lies within 1 % of its pixel's own
-current at every corner, the worst being -0.37 % (sf). The one item left in
-signoff/pending is a tool row: the isolated-well junctions of the DAC and
-bias stay out of the schematics because the combined library's junction
-cards stop every transient run, and `make wells` stands in for them (design
-note "Isolated-well junctions of the DAC and bias cascodes"). The capm.10
-check of the same CI run found no straddle in the pixel (2 capacitors) or
-the tile (16 capacitors).
+The column-to-column spread of the bias and DAC and their recovery, before
+and after the DAC's redesign, are tabled in the datasheet (section 11) and
+the design note "Column-to-column spread and DAC recovery". The one item
+left in signoff/pending is a tool row: the sign-off's extraction writes the
+isolated-well junctions of the drawn DAC and bias as capacitance only, and
+the combined library's junction cards stop every transient run, so `make
+wells` stands in for their leakage (design note "Isolated-well junctions of
+the DAC and bias cascodes"). The capm.10 check of the same CI run found no
+straddle in the pixel (2 capacitors), the tile (16 capacitors) or the bias
+(4 capacitors), and no capacitor in the DAC.
 
 The drawn tile is signed off by `signoff run signoff/pixel_tile.toml` in the
 same CI run (SIGNOFF PASS). Its results are given in the following table.
-The copier row is judged on the extracted tile, programmed by the column
-edge's schematics, which the configuration reads as bench subcircuits.
+The copier row is judged on the extracted tile, programmed from two column
+edges with the merged extractions of the drawn DAC and bias and the rest of
+the edge from its schematics, which the configuration reads as bench
+subcircuits.
 
 | Item | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors in both, pixel and tile |
 | LVS | match, pixel (15 devices) and tile (120 devices) |
 | extraction | capacitance only |
-| copier error at code 8, column 0 row 1, neighbours programmed at code 63, 10 ns strobe edges | 0.56 % (tt), 0.37 % (ss), 0.88 % (ff), limit -3 to 3 % |
+| copier error at code 8, column 0 row 1, neighbours programmed at code 63, 10 ns strobe edges | 0.61 % (tt), 0.40 % (ss), 0.95 % (ff), limit -3 to 3 % |
 | planted layout fault (dummy drawn full size) | caught by LVS |
 
 The planted faults of the column are the precharge compensation capacitor
@@ -226,10 +267,13 @@ ramp, and the row drivers must give the pixel edges of at most 10 ns
 (document "Copier error against row-strobe edge time", extracted pixel).
 Latch writes of other rows may fall in a row slot until 5.26 us and from
 13.575 us, 18 writes of 250 ns a slot (document "Write window of a row
-slot"). The crossed corners
-outside CI are recorded in "Benches at the crossed corners". The plots of
-the main curves, the 30-sample spread and the noise estimate are in the
-datasheet (sections 5, 7, 8 and 10).
+slot"). The crossed corners outside CI are recorded in "Benches at the
+crossed corners". The plots of the main curves, the 30-sample spread and the
+noise estimate are in the datasheet (sections 5, 7, 8 and 10). The edge-time
+and write-window sweeps, the crossed corners, the curves, the 30-sample
+spread and the noise estimate were made before the DAC's redesign, with the
+column edge from its earlier schematics, and were not made again on the
+drawn DAC and bias.
 
 ## 4. Layout
 
@@ -249,18 +293,39 @@ GDS that `make layout` builds.
 
 ![Pixel tile, two columns of four rows](doc/images/pixel_tile.png)
 
+The DAC (layout/current_dac.tcl) and the bias (layout/bias.tcl) are drawn
+in the same 25 um column, so that columns abut across a display, and stack
+below the pixels, the bias at the bottom and the DAC on it. The DAC is
+538.78 um tall and the bias 226.34 um. Lines that pass between edge blocks
+run on metal 2 at fixed x (layout/pixel_tracks.tcl and
+layout/edge_tracks.tcl), and a block draws only its own nets there. From the bottom, the DAC holds its 24 cascodes, each in an
+isolated p-well, in one deep n-well, then a band of steering logic and
+pull-ups, one 6.44 um band a bit, and then the unit array: four rows of 32
+unit stripes (replica, main, main, replica) under five poly sheets of
+20 um, each bit's stripes set symmetric about the row's centre with bit 0
+next to it, and a dummy on vss at each end. The bias holds its PMOS mirror,
+the reference sinks, the four ncasc capacitors, the cascodes' p-wells in a
+deep n-well and a row of 32 reference units and a spare, drawn by the DAC's
+own array procedure (layout/sink_array.tcl). The floorplans are in the
+design note "Layout of the DAC and the bias". The pictures below are drawn
+to the scale bar at their foot.
+
+![Current DAC, 25 um by 538.78 um](doc/images/current_dac.png)
+
+![Bias, 25 um by 226.34 um](doc/images/bias.png)
+
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | xschem/ | leaf schematics |
-| layout/ | Magic scripts of the pixel and the pixel tile, their pictures and the capm.10 check |
+| layout/ | Magic scripts of the pixel, the pixel tile, the DAC and the bias, the pixel's and the edge's tracks (pixel_tracks.tcl, edge_tracks.tcl), the unit-sink array of the DAC and bias (sink_array.tcl), the parallel-device merge of the extraction (merge_devices.tcl), the pictures and the capm.10 check |
 | spice/ | column, pixel tile and wire loads |
 | model/ | real-number SystemVerilog model of the column, its runner and prediction testbench |
 | rtl/ | test-mode sequencer |
 | flow/ | OpenROAD flow script and constraints of the sequencer |
 | benches/ | ngspice benches, bench models (LED, row driver, column edge), figures.tcl, edges.tcl, curves.tcl, the model bench (model.tcl) and the sequencer's Icarus benches |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| signoff/ | sign-off configurations of the column, the tile, the DAC and the bias, the locked limits and the open items |
 | tests/ | own tests and their cases |
 | crossings/ | configuration and script of the crossed-corner runs, outside CI |
 | wells/ | script of the runs with the isolated-well junctions and its one-junction decks, outside CI |

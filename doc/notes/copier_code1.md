@@ -60,3 +60,24 @@ code 1 is not the gate switch's residue but the DAC's slow recovery after
 the code 63 slot that precedes it in this bench (review of the drawn pixel,
 finding D6). The window bench, whose code 1 slot follows a row at the same
 code, gives 0.29 % (ss) to 1.15 % (ff) at code 1 without a write.
+
+## After the DAC's recovery was mended
+
+The DAC was then rebuilt from strong-inversion unit sinks with pull-ups
+that stop a switched-off bit at once (design note "Column-to-column spread
+and DAC recovery"), and every bench simulates the merged extraction of the
+drawn DAC and bias. The copier bench in the CI run of 2026-12-23 (extracted
+pixel, DAC and bias, the rest of the edge from its schematics) gives the
+errors in the following table.
+
+| Corner | Code 1 error (%) | Code 8 error (%) | Code 63 error (%) |
+|--------|------------------|------------------|-------------------|
+| tt     | 1.29             | 0.63             | 0.27              |
+| ss     | 0.93             | 0.41             | 0.18              |
+| ff     | 1.93             | 0.95             | 0.36              |
+| sf     | 1.06             | 0.50             | 0.18              |
+| fs     | 1.64             | 0.77             | 0.35              |
+
+Code 1 fell by 0.54 to 0.68 % at every corner, which is the share that the
+DAC's recovery had taken. What is left is the gate switch's residue. Codes
+8 and 63 moved by at most 0.10 % (code 8, ff), and remain within 1 %.

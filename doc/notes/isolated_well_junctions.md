@@ -183,9 +183,100 @@ value stays within the row bias_startup (at most 100 us).
 The other benches still feed iref from an ideal source, ramped in 1 us
 with their supplies, and none of them stopped with the junctions.
 
-## 5. Open
+## 5. The drawn DAC and bias
 
-The junctions are not in the committed schematics, and the item
-isolated_wells stays open as a tool row. It can close once the sign-off
-simulates the kit's junctions with a finite series resistance, when they
-go into the DAC's and bias's schematics.
+Sections 1 to 4 were written on the schematics, with the wells as planned.
+Since the DAC and the bias were drawn (design note "Layout of the DAC and
+the bias"), every bench simulates their extractions, and the wells are
+those drawn. The DAC's 24 p-wells range from 5.76 um^2 (bit 0) to
+88.98 um^2 (bit 5) in one deep n-well of 1236 um^2; the bias's three are
+148.4 um^2 (M1 and M10) and 43.0 um^2 (M12) in a deep n-well of 450 um^2.
+
+The sign-off's extraction (Magic) writes each p-well's junction as
+capacitance from its cascode's source to vdd and the deep n-well's as
+capacitance from vdd to vss, with no junction device. The junctions'
+capacitance therefore reaches every bench, which is what moved the code 8
+settling of section 3, but their leakage reaches none. A schematic that
+carries the kit's junction devices does not match the drawn block in LVS
+("model__parasitic__diode_ps2dn: 0 in the layout, 1 in the schematic", in a
+probe of two wells), and the combined library's cards would still stop the
+transients.
+
+`make wells` now adds only the junctions' leakage. It reads the areas that
+the layout scripts write beside their GDS (build/layout/current_dac.wells
+and bias.wells), adds a junction for each well to the merged extraction of
+`make pex`, and sets the kit's ngspice cards' capacitance multipliers to 0,
+since the extraction already holds the capacitance.
+
+## 6. Runs on the drawn blocks
+
+`make wells` was started on 2026-12-23 on the drawn DAC and bias (merged
+extractions of `make pex`, extracted pixel, the rest of the edge from its
+schematics), while a CI run shared the machine. It was stopped after
+27 minutes, when its first three monitor runs had not ended, so that the CI
+run could finish. Its one-bench mode (`tclsh wells/wells.tcl one BENCH
+CORNER`) was then run four at a time for the start-up and settling benches
+at every corner and the copier bench at tt. On 2026-12-24 the same mode ran
+the copier bench at ss, ff, sf and fs and the monitor bench at every
+corner, the monitor bench by then with the Sparse solver (design note
+"Column bench run time"). Every bench has now been run with the junctions
+on the drawn blocks at every corner. The following table gives the figures
+without and with the junctions' leakage; of the monitor bench it gives the
+worst of the nine readings and of the six display points, and no single
+reading moved by more than 0.001 %.
+
+| Bench    | Corner | Figure                        | Without junctions | With junctions | Difference |
+|----------|--------|-------------------------------|-------------------|----------------|------------|
+| copier   | tt     | copier error, code 8 (%)      | 0.6268            | 0.6268         | 0.0000     |
+| copier   | tt     | copier error, code 63 (%)     | 0.2657            | 0.2657         | 0.0000     |
+| copier   | tt     | copier error, code 1 (%)      | 1.2882            | 1.2882         | 0.0000     |
+| settling | tt     | code 8 error after 15 us (%)  | 0.1581            | 0.1581         | 0.0000     |
+| settling | ss     | code 8 error after 15 us (%)  | 0.1436            | 0.1436         | 0.0000     |
+| settling | ff     | code 8 error after 15 us (%)  | 0.1786            | 0.1484         | -0.0302    |
+| settling | sf     | code 8 error after 15 us (%)  | 0.1682            | 0.1694         | +0.0012    |
+| settling | fs     | code 8 error after 15 us (%)  | 0.1647            | 0.1599         | -0.0048    |
+| startup  | tt     | start-up settling (us)        | 51.38             | 51.38          | -0.002     |
+| startup  | ss     | start-up settling (us)        | 55.69             | 55.69          | 0.000      |
+| startup  | ff     | start-up settling (us)        | 46.63             | 46.54          | -0.09      |
+| startup  | sf     | start-up settling (us)        | 46.91             | 46.91          | 0.000      |
+| startup  | fs     | start-up settling (us)        | 55.33             | 55.33          | 0.000      |
+| copier   | ss     | copier error, code 8 (%)      | 0.4114            | 0.4118         | +0.0004    |
+| copier   | ss     | copier error, code 63 (%)     | 0.1795            | 0.1800         | +0.0005    |
+| copier   | ss     | copier error, code 1 (%)      | 0.9336            | 0.9342         | +0.0006    |
+| copier   | ff     | copier error, code 8 (%)      | 0.9544            | 0.9552         | +0.0008    |
+| copier   | ff     | copier error, code 63 (%)     | 0.3612            | 0.3607         | -0.0005    |
+| copier   | ff     | copier error, code 1 (%)      | 1.9336            | 1.9333         | -0.0003    |
+| copier   | sf     | copier error, code 8 (%)      | 0.4956            | 0.4944         | -0.0012    |
+| copier   | sf     | copier error, code 63 (%)     | 0.1829            | 0.1829         | 0.0000     |
+| copier   | sf     | copier error, code 1 (%)      | 1.0604            | 1.0354         | -0.0250    |
+| copier   | fs     | copier error, code 8 (%)      | 0.7689            | 0.7693         | +0.0004    |
+| copier   | fs     | copier error, code 63 (%)     | 0.3457            | 0.3457         | 0.0000     |
+| copier   | fs     | copier error, code 1 (%)      | 1.6368            | 1.6371         | +0.0003    |
+| monitor  | tt     | worst reading error (%)       | -0.0750           | -0.0751        | -0.0001    |
+| monitor  | tt     | worst display error (%)       | -0.3707           | -0.3707        | 0.0000     |
+| monitor  | ss     | worst reading error (%)       | -0.0645           | -0.0645        | 0.0000     |
+| monitor  | ss     | worst display error (%)       | -0.2947           | -0.2947        | 0.0000     |
+| monitor  | ff     | worst reading error (%)       | -0.1771           | -0.1767        | +0.0004    |
+| monitor  | ff     | worst display error (%)       | -0.5322           | -0.5322        | 0.0000     |
+| monitor  | sf     | worst reading error (%)       | -0.3691           | -0.3691        | 0.0000     |
+| monitor  | sf     | worst display error (%)       | -0.6843           | -0.6843        | 0.0000     |
+| monitor  | fs     | worst reading error (%)       | -0.0568           | -0.0568        | 0.0000     |
+| monitor  | fs     | worst display error (%)       | -0.3038           | -0.3038        | 0.0000     |
+
+At 27 C and below (the copier, settling and start-up benches at tt, ss and
+fs) the leakage moves no error by more than 0.005 % and the start-up by at
+most 0.002 us. At 70 C (ff and sf, and the monitor bench, which runs every
+corner at 70 C) it moves the code 8 settling by at most 0.03 %, the copier
+error at code 1 by 0.025 % (sf), the monitor's readings by at most 0.001 %
+and the start-up by 0.09 us. The settling figures are less than half of
+section 3's, since the pull-ups now stop a switched-off bit at once (design
+note "Column-to-column spread and DAC recovery"), and the junctions'
+capacitance is now in both columns, because the extraction holds it. The
+start-up figures are those of the extracted blocks, whose ss and fs
+settling of 55.3 to 55.7 us stays within the row's 100 us.
+
+## 7. Open
+
+The item isolated_wells stays open as a tool row. It can close once the
+sign-off's extraction writes the wells' junctions as devices that its
+models simulate.

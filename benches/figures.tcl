@@ -350,6 +350,137 @@ proc figures::dac_codes {records} {
     print nonmonotonic $total
 }
 
+# dv DV; supply CODE VF I_BEFORE I_DOWN I_UP; vsd CODE VF VSD_BEFORE VSD_DOWN
+# VSD_UP: the LED current of a held pixel before its supply moves, after it
+# has fallen by DV and after it has risen by DV. Codes 1, 8, 32 and 63 at
+# 3.0 V and code 63 at 3.5 V must each be there once. For each the change of
+# largest magnitude over the two signs is printed, with its sign.
+proc figures::supply {records} {
+    set dv [lindex [select $records dv 1] 0 0]
+    if {$dv <= 0} {
+        error "supply step $dv V is not positive"
+    }
+    set cases {}
+    foreach record [select $records supply 5] {
+        lassign $record code vf before down up
+        set name [supply_case $code $vf]
+        if {[dict exists $cases $name]} {
+            error "supply case $name read twice"
+        }
+        if {$before <= 0} {
+            error "LED current of $name before the step is not positive"
+        }
+        dict set cases $name [list [error_pct $down $before] [error_pct $up $before]]
+    }
+    set margins {}
+    foreach record [select $records vsd 5] {
+        lassign $record code vf before down up
+        dict set margins [supply_case $code $vf] [list $before $down $up]
+    }
+    set names {code1 code8 code32 code63 code63_vf35}
+    foreach name $names {
+        if {![dict exists $cases $name]} {
+            error "no supply record for $name"
+        }
+        if {![dict exists $margins $name]} {
+            error "no vsd record for $name"
+        }
+    }
+    set worst_all {}
+    foreach name $names {
+        lassign [dict get $cases $name] down up
+        lassign [dict get $margins $name] vsd_before vsd_down vsd_up
+        print change_${name}_down_pct $down
+        print change_${name}_up_pct $up
+        print change_${name}_pct [worst [list $down $up]]
+        print vsd_${name}_v $vsd_before
+        print vsd_${name}_down_v $vsd_down
+        lappend worst_all $down $up
+    }
+    print dv_v $dv
+    print change_pct [worst $worst_all]
+}
+
+# The name of a supply case: code63_vf35 for code 63 at 3.5 V, codeN at 3.0 V.
+proc figures::supply_case {code vf} {
+    if {$code != int($code) || $code < 1 || $code > 63} {
+        error "not a DAC code: $code"
+    }
+    set code [expr {int($code)}]
+    if {abs($vf - 3.0) < 1e-6} {
+        return code$code
+    }
+    if {abs($vf - 3.5) < 1e-6 && $code == 63} {
+        return code63_vf35
+    }
+    error "no supply case for code $code at $vf V"
+}
+
+# offset CODE OFFSET_V IDAC ILED; col CODE OFFSET_V COL_PRE COL_SAMPLE: the
+# copier error of a pixel programmed with its supply OFFSET_V from the column
+# edge's. Codes 1 and 8 must each be there below, at and above the edge's
+# supply. The change against no offset, and col's precharge against its
+# sampled level, are printed as well.
+proc figures::offset {records} {
+    set errors {}
+    set step {}
+    foreach record [select $records offset 4] {
+        lassign $record code shift dac led
+        set side [offset_side $code $shift]
+        if {$side ne "equal"} {
+            if {$step eq {}} {
+                set step [expr {abs($shift)}]
+            } elseif {abs(abs($shift) - $step) > 1e-9} {
+                error "offsets of [format %g $step] V and [format %g [expr {abs($shift)}]] V in one run"
+            }
+        }
+        set key [list [expr {int($code)}] $side]
+        if {[dict exists $errors $key]} {
+            error "offset case $key read twice"
+        }
+        dict set errors $key [error_pct $led $dac]
+    }
+    set levels {}
+    foreach record [select $records col 4] {
+        lassign $record code shift pre sample
+        dict set levels [list [expr {int($code)}] [offset_side $code $shift]] [list $pre $sample]
+    }
+    foreach code {1 8} {
+        foreach side {low equal high} {
+            if {![dict exists $errors [list $code $side]]} {
+                error "no offset record for code $code, supply $side"
+            }
+            if {![dict exists $levels [list $code $side]]} {
+                error "no col record for code $code, supply $side"
+            }
+        }
+    }
+    foreach code {1 8} {
+        set base [dict get $errors [list $code equal]]
+        foreach side {low equal high} {
+            set error [dict get $errors [list $code $side]]
+            lassign [dict get $levels [list $code $side]] pre sample
+            print error_code${code}_${side}_pct $error
+            print precharge_code${code}_${side}_mv [expr {1e3 * ($pre - $sample)}]
+            if {$side ne "equal"} {
+                print shift_code${code}_${side}_pct [expr {$error - $base}]
+            }
+        }
+    }
+    print offset_mv [expr {1e3 * $step}]
+}
+
+# low, equal or high: the pixel's supply against the column edge's.
+proc figures::offset_side {code shift} {
+    if {$code != 1 && $code != 8} {
+        error "not an offset code: $code"
+    }
+    if {abs($shift) < 1e-9} {
+        return equal
+    }
+    return [expr {$shift < 0 ? "low" : "high"}]
+}
+
 # droop CASE I_START I_END, for the LED held on and held off
 proc figures::droop {records} {
     set changes {}
@@ -604,7 +735,7 @@ proc figures::startup {columns} {
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
     lassign $argv bench path
-    set benches {column copier tile settling recovery dac_codes droop vf monitor testmode loop startup}
+    set benches {column copier tile settling recovery dac_codes supply offset droop vf monitor testmode loop startup}
     if {[llength $argv] != 2 || $bench ni $benches} {
         puts stderr "usage: figures.tcl [join $benches |] FILE"
         exit 2

@@ -613,7 +613,68 @@ set by unit counts, and a 1.8 V PMOS pulls the source of a switched-off
 cascode to vddl, so that the bit stops conducting into col at the code
 change (design note "Column-to-column spread and DAC recovery").
 
-12. Known limits
+12. The pixel's own supply
+--------------------------
+
+In a display the array's supply moves with what is lit, and a programmed
+row's supply can lie apart from the column edge's. The bench supply holds
+five pixels on the column lines, at codes 1, 8, 32 and 63 with a 3.0 V LED
+and at code 63 with a 3.5 V LED, and moves their supply by dv down and then
+up in 1 us ramps after programming, while the column edge and the row
+drivers stay on vdd. Its figure is the LED current's change against the
+current before the step. The figures below come from
+`signoff sim signoff/column.toml supply --corner tt,ss,ff,sf,fs` with dv of
+0.1 V (the bench's own) and with `--at dv=0.025` and `--at dv=0.05`, on the
+extracted pixel with the merged extractions of the DAC and bias, run on
+2026-12-24. Each entry is the worst over the five corners of the fall and of
+the rise.
+
+========== ============ ============ ============ ============ ============ ============
+Code (LED) 25 mV fall   25 mV rise   50 mV fall   50 mV rise   0.1 V fall   0.1 V rise
+           (%)          (%)          (%)          (%)          (%)          (%)
+========== ============ ============ ============ ============ ============ ============
+1 (3.0 V)  -0.41 (fs)   +0.42 (fs)   -0.83 (fs)   +0.83 (fs)   -1.66 (fs)   +1.67 (fs)
+8 (3.0 V)  -0.23 (ff)   +0.23 (ff)   -0.46 (ff)   +0.46 (ff)   -0.93 (ff)   +0.92 (ff)
+32 (3.0 V) -0.18 (fs)   +0.17 (fs)   -0.37 (fs)   +0.33 (fs)   -0.78 (fs)   +0.65 (fs)
+63 (3.0 V) -0.78 (ss)   +0.65 (ss)   -1.69 (ss)   +1.19 (ss)   -3.97 (ss)   +2.01 (ss)
+63 (3.5 V) -0.82 (ss)   +0.69 (ss)   -1.78 (ss)   +1.26 (ss)   -4.15 (ss)   +2.13 (ss)
+========== ============ ============ ============ ============ ============ ============
+
+As built, the pixel holds every code within 1 % for a change of its supply
+of up to 25 mV either way between the gate sample and display, which is the
+limit that this column sets for the chip's power grid; at 50 mV code 63
+moves by up to -1.78 % (ss, 3.5 V LED). The rows supply_code1,
+supply_code63 and supply_code63_vf35 (0.1 V within 1 %) are missed and stand
+on signoff/pending; codes 8 and 32 meet theirs. At code 63 the source is
+programmed at a Vsd of 0.55 to 0.64 V against a Vdsat of about 0.6 V, and
+vcas comes from the column edge, so the source loses 0.08 V of Vsd for a
+0.1 V fall; at the lower codes the held gate follows the supply by 99.2 to
+99.3 % (design note "Held current against the pixel's own supply").
+
+The bench offset programs codes 1 and 8 with the pixel's supply 25 mV below
+the column edge's, equal to it and 25 mV above it; the precharge buffer's
+replica sits on the edge's supply, so the precharge carries the whole
+offset. The copier errors from
+`signoff sim signoff/column.toml offset --corner tt,ss,ff,sf,fs` (2026-12-24)
+are given in the following table, the worst over the corners.
+
+============================ ============== ============== ============
+Case                         Code 1 (%)     Code 8 (%)     Row (own)
+============================ ============== ============== ============
+supply 25 mV below the edge  -1.36 (sf)     +0.80 (ff)     -3 to 3
+supply equal to the edge     +1.70 (ff)     +0.77 (ff)
+supply 25 mV above the edge  +3.23 (ff)     +0.79 (ff)
+shift from no offset, below  -2.11 (sf)     +0.03 (ff)
+shift from no offset, above  +1.67 (sf)     +0.03 (fs)
+============================ ============== ============== ============
+
+The column therefore allows a programmed row's supply to lie up to 25 mV
+below its own (rows offset_code1 and offset_code8, met at every corner),
+and less than 25 mV above it: at 25 mV above, code 1's copier error reaches
++3.23 % at ff. Code 1 moves by 1.6 to 2.1 % for 25 mV either way, so the
+offset takes most of code 1's budget; code 8 does not move.
+
+13. Known limits
 ----------------
 
 - The sign-off's extraction writes the junctions of the isolated p-wells of
@@ -642,6 +703,10 @@ change (design note "Column-to-column spread and DAC recovery").
   or more writes in one part of the window were not simulated together.
   The window bench programs the second row in a slot at 95 us, inside the
   power-up time; that row's own current is not measured.
+- The held current follows the pixel's own supply: a 0.1 V change after
+  programming moves code 1 by up to 1.67 % and code 63 by up to -4.15 %
+  (section 12). The redesign that refers the cascode's gate to the pixel's
+  supply is not built yet.
 - The CI run of 2026-12-24 took 1 h 58 min (7,097 s) on 8 cores of a machine
   about 2.5 times slower than the one that timed the earlier runs, far over
   the plan's 30 minutes. On it, with eight runs side by side, the test-mode

@@ -393,3 +393,79 @@ extracted as one and the display-width model).
      - low
      - Open.
      - not built yet
+
+5. Review of the pixel under the LED array
+------------------------------------------
+
+The landing that drew the pixel with its metal 5 pad and a stacked storage
+capacitor under a vdd plate was reviewed on its layout scripts, extraction,
+capm.10 check and benches, with decks run beside them on the extracted
+pixel; Q1 to Q4 come from a reading of the changed plan (section 6.5) by hand
+calculation. The findings on the pixel's own supply are listed below; those
+on rows lit during a slot and on couplings across the cell edge (W1, W3 to
+W5, Q5) are not entered here yet. Findings marked open belong to work that
+has not been built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - The pixel's own supply falling by 0.2 V after programming, with the
+       column edge at vdd, moved the current by -3.0 to -3.2 % at code 1
+       and -8 to -11 % at code 63; no bench moved the pixel's supply apart
+       from the edge's.
+     - high
+     - Open. The bench supply now measures it at every corner: a 0.1 V
+       change moves code 1 by -1.42 to -1.66 % (fall) and +1.43 to
+       +1.67 % (rise), code 8 by at most -0.93 %, code 32 by at most
+       -0.78 % and code 63 by -2.63 to -3.97 % (-4.15 % with a 3.5 V LED,
+       ss). The redesign of plan section 6.5 is not built.
+     - bench supply, the project's rows supply_code1 to supply_code63_vf35
+       (codes 1 and 63 missed, on signoff/pending); design note "Held
+       current against the pixel's own supply"
+   * - Q1
+     - At code 63 the source's Vsd is 0.55 to 0.63 V against a Vdsat of
+       about 0.6 V, so a 0.1 V droop moves code 63 by -3 to -4 %; at vf
+       3.5 V and 4.75 V the source and cascode share 1.05 V.
+     - high
+     - Open. The kit's model gives the source a Vdsat of 0.61 V (tt) and
+       0.59 V (ss) at code 63 against a Vsd of 0.59 and 0.56 V as
+       programmed, and a 0.1 V fall takes 0.077 to 0.079 V of it at every
+       corner. Section 4.1's headroom at code 63 is not redone yet.
+     - bench supply, code 63 with 3.0 V and 3.5 V LEDs at every corner (ss
+       and sf at 4.75 V)
+   * - Q2
+     - A code 1 row whose supply lies 23 mV below the edge's is precharged
+       23 mV high and settles to about -1.7 % by hand.
+     - high
+     - In part. The bench offset measures it: with the pixel's supply
+       25 mV below the edge's, code 1 moves by -1.64 to -2.11 % from its
+       figure without the offset and its copier error stays within
+       -1.36 % to -0.26 %, inside the row's 3 %; 25 mV above gives up to
+       +3.23 % (ff). The precharge is not yet referred to the programmed
+       row's supply, and code 1 has no longer slot.
+     - bench offset, the project's rows offset_code1 and offset_code8 (met
+       at every corner)
+   * - Q3
+     - The supply change between the sample and display is a limit for the
+       chip's power grid, in both signs, and no document stated it.
+     - medium
+     - The datasheet (section 12) states it for the pixel as built: within
+       1 % at every code and corner for up to 25 mV either way, from runs
+       at 25 mV, 50 mV and 0.1 V. The display model does not carry it yet.
+     - bench supply with `--at dv=0.025` and `--at dv=0.05`, outside CI
+   * - Q4
+     - A source with more margin alone leaves about 0.3 % for 0.1 V at
+       code 1, and the devices alone put about 0.9 fF on the gate to nodes
+       other than the supply.
+     - medium
+     - Open. The held gate follows the supply by 99.2 to 99.3 % (the
+       source's Vsg falls by 0.71 to 0.84 mV for a 0.1 V fall, hand copies
+       of the supply deck at tt and ss).
+     - bench supply

@@ -73,6 +73,40 @@ test recovery-sign "short row against the long row, col against the long row's f
         [near [dict get $found precharge_error_mv] 30.0] [near [dict get $found sample_error_mv] 10.5]
 } -result {1 1 1 1}
 
+test supply-signs "each code's change in both signs, the larger kept with its sign" -body {
+    set found [figures_of supply supply_known.txt]
+    set checks {}
+    foreach {name expected} {
+        change_code1_down_pct -1.0 change_code1_up_pct 0.2 change_code1_pct -1.0
+        change_code8_pct 0.8 change_code32_pct -2.0 change_code63_pct -5.0
+        change_code63_vf35_pct 6.0 change_pct 6.0 vsd_code63_v 0.60 vsd_code63_down_v 0.52
+        dv_v 0.1
+    } {
+        lappend checks [near [dict get $found $name] $expected]
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test supply-order "the worse sign and the worse case in either order" -body {
+    set found [figures_of supply supply_reordered.txt]
+    list [near [dict get $found change_code1_down_pct] 0.2] [near [dict get $found change_code1_up_pct] -1.0] \
+        [near [dict get $found change_code1_pct] -1.0] [near [dict get $found change_pct] 6.0]
+} -result {1 1 1 1}
+
+test offset-errors "copier error below, at and above the edge's supply, and the shift from no offset" -body {
+    set found [figures_of offset offset_known.txt]
+    set checks {}
+    foreach {name expected} {
+        error_code1_low_pct -4.0 error_code1_equal_pct -0.8 error_code1_high_pct 2.4
+        shift_code1_low_pct -3.2 shift_code1_high_pct 3.2 error_code8_low_pct -2.0
+        error_code8_high_pct 2.0 precharge_code1_low_mv 30.0 precharge_code1_high_mv -20.0
+        offset_mv 25.0
+    } {
+        lappend checks [near [dict get $found $name] $expected]
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 test dac-codes-errors "each code against its own number of LSBs, with its sign" -body {
     set found [figures_of dac_codes dac_codes_known.txt]
     set errors {}
@@ -197,6 +231,17 @@ foreach {name bench file} {
     dac-codes-lost-bias dac_codes dac_codes_lost_bias.txt
     dac-codes-garbled dac_codes dac_codes_garbled.txt
     dac-codes-missing-file dac_codes no_such_file.txt
+    supply-missing-code supply supply_no_code32.txt
+    supply-garbled supply supply_garbled.txt
+    supply-twice supply supply_twice.txt
+    supply-wrong-step supply supply_wrong_step.txt
+    supply-wrong-case supply supply_wrong_case.txt
+    supply-missing-file supply no_such_file.txt
+    offset-missing-side offset offset_no_high.txt
+    offset-mixed-steps offset offset_mixed_steps.txt
+    offset-no-dac-current offset offset_no_dac.txt
+    offset-not-a-code offset offset_not_code.txt
+    offset-short offset offset_short.txt
 } {
     test fails-$name "a bad input exits non-zero and prints no figure" -body {
         set status [catch {exec tclsh $script $bench [file join $cases $file]} output]

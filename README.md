@@ -110,6 +110,15 @@ sign-off, can be run alone:
     signoff sim signoff/column.toml dac_codes --corner tt --samples 30
     signoff sim signoff/column.toml recovery --corner tt,ss,ff,sf,fs
 
+The held current against a change of the pixel's own supply after
+programming (0.1 V by default, another step with --at), and the copier
+error with the pixel's supply 25 mV below, equal to and above the column
+edge's while programming, both part of the column's sign-off:
+
+    signoff sim signoff/column.toml supply --corner tt,ss,ff,sf,fs
+    signoff sim signoff/column.toml supply --corner tt,ss,ff,sf,fs --at dv=0.025
+    signoff sim signoff/column.toml offset --corner tt,ss,ff,sf,fs
+
 The copier error against row-strobe edge time (1, 5, 10, 20 and 50 ns at
 every corner, JOBS runs at a time with 3 by default, outside CI), written to
 doc/edges.md:

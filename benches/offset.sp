@@ -9,7 +9,8 @@ biolux-column: copier error with the pixel's supply apart from the column edge's
 * programmed row lies away from the edge. Each pixel's supply is set from the
 * start and held through programming and display. The DAC current is the
 * 1 us average before each gate sample, and every LED (3.0 V) is read over
-* 1 us after the last slot, 11 us after the last enable write.
+* the 1 us that ends 11 us after the last slot, about 12 us after the last
+* enable write.
 
 .param vlogic=1.8
 .param offset=25m

@@ -147,5 +147,18 @@ settles within 0.03 % of its figure without the offset; code 1 does not.
 The redesign that the plan's section 6.5 asks for (the cascode's gate
 referred to the pixel's own supply, the source's margin kept at code 63, the
 gate following the supply more closely, and the precharge referred to the
-programmed row's supply) is not built. Its rows stand on signoff/pending with
-the figures above. Section 4.1's headroom at code 63 is not redone yet.
+programmed row's supply) is not built, and no attempt at it has been run.
+Its rows stand on signoff/pending with the figures above. Section 4.1's
+headroom at code 63 is not redone yet.
+
+What the figures above say of the levers, by hand from them and not
+simulated:
+
+- With vdd_pixel - vcas held, the source keeps its Vsd, which would remove
+  the part of code 63's change that comes from its Vsd; what the gate
+  leaves at code 63 is 0.8 mV at a gm/I of about 3.3 /V, about 0.3 %.
+- Code 1 would still lose 0.8 mV of Vsg, about 1.2 % at a gm/I of about
+  15 /V, over its 1 %. A 0.5 % share at code 1 asks for the gate to follow
+  by better than about 99.65 %: under about 1.5 fF of the gate's
+  capacitance to nodes other than the pixel's supply, against about 3.5 fF
+  today, or a larger storage capacitance.

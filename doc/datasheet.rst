@@ -6,10 +6,13 @@ biolux-column datasheet
 =======================
 
 Every figure below comes from the CI run of 2026-12-24 (`bash .ci/run` in a
-fresh clone with an empty HOME, with the drawn DAC and bias), unless a table
-or plot names another run. In that run every row of `signoff run
-signoff/column.toml` was met (SIGNOFF PASS, as did signoff/pixel_tile.toml,
-signoff/current_dac.toml and signoff/bias.toml in the same run). Its analog
+fresh clone with an empty HOME, with the drawn DAC and bias and the benches
+of the pixel's own supply), unless a table or plot names another run. In
+that run every row of the specification in `signoff run signoff/column.toml`
+was met, and three rows of the project's own on the pixel's supply were
+missed (SIGNOFF OPEN, section 12; signoff/pixel_tile.toml,
+signoff/current_dac.toml and signoff/bias.toml ended SIGNOFF PASS in the same
+run). Its analog
 figures come from the extracted pixel at every site and the merged
 extractions of the drawn DAC and bias, with the precharge buffer, the level
 shifters and the conveyor from their schematics, which is why signoff
@@ -626,8 +629,8 @@ current before the step. The figures below come from
 `signoff sim signoff/column.toml supply --corner tt,ss,ff,sf,fs` with dv of
 0.1 V (the bench's own) and with `--at dv=0.025` and `--at dv=0.05`, on the
 extracted pixel with the merged extractions of the DAC and bias, run on
-2026-12-24. Each entry is the worst over the five corners of the fall and of
-the rise.
+2026-12-24; the CI run gave the same 0.1 V figures. Each entry is the worst
+over the five corners of the fall and of the rise.
 
 ========== ============ ============ ============ ============ ============ ============
 Code (LED) 25 mV fall   25 mV rise   50 mV fall   50 mV rise   0.1 V fall   0.1 V rise
@@ -707,11 +710,10 @@ offset takes most of code 1's budget; code 8 does not move.
   programming moves code 1 by up to 1.67 % and code 63 by up to -4.15 %
   (section 12). The redesign that refers the cascode's gate to the pixel's
   supply is not built yet.
-- The CI run of 2026-12-24 took 1 h 58 min (7,097 s) on 8 cores of a machine
-  about 2.5 times slower than the one that timed the earlier runs, far over
-  the plan's 30 minutes. On it, with eight runs side by side, the test-mode
-  run took 36 to 39 minutes a corner, the monitor bench 29 to 30 and the
-  column bench 10 to 16; the test-mode, monitor and tile benches use
-  ngspice's Sparse solver, since with KLU the test-mode run at 70 C crawled
-  and had not finished after 120 minutes (design note "Column bench run
-  time").
+- The CI run of 2026-12-24 took 43 min 53 s (2,633 s) on 8 cores, over the
+  plan's 30 minutes. With eight runs side by side the test-mode run took
+  11.3 to 12.7 minutes a corner, the monitor bench 9.6 to 10.9 and the
+  column bench 3.6 to 4.9; the test-mode, monitor, tile and supply benches
+  use ngspice's Sparse solver, since with KLU the test-mode run at 70 C
+  crawled and had not finished after 120 minutes (design note "Column bench
+  run time").

@@ -184,20 +184,23 @@ ramp, and every transient bench starts its first row slot at 110 us.
 
 The following table is the sign-off table (spec/table.md) of the run
 `signoff run signoff/column.toml` that `bash .ci/run` made in a fresh clone
-with an empty HOME on 2026-12-24, with the drawn DAC and bias (SIGNOFF PASS,
-as did signoff/pixel_tile.toml, signoff/current_dac.toml and
-signoff/bias.toml in the same run). All 40 of its spec items passed. In the
-test-mode run driven by the sequencer's logic every reading lay within 1 %
-of its pixel's current at every corner (worst -0.369 %, sf). That run, the
-monitor bench and the tile's copier bench now use ngspice's Sparse solver:
-with KLU the test-mode run at ff and sf (70 C) had not finished after 120
-minutes in the CI run of 2026-12-23, because KLU's steps failed to converge
-while the monitor line climbed from its park, and with Sparse it took 36 to
-39 minutes at every corner with eight runs side by side (design note "Column
-bench run time"). The whole CI script took 1 h 58 min (7,097 s) on 8 cores
-of a machine about 2.5 times slower than the one that timed the earlier
-runs, with one run of `make wells` beside it for its first 20 minutes, far
-over the plan's 30 minutes. The analog figures come from the extracted pixel
+with an empty HOME on 2026-12-24, with the drawn DAC and bias and the benches
+of the pixel's own supply (SIGNOFF OPEN; signoff/pixel_tile.toml,
+signoff/current_dac.toml and signoff/bias.toml ended SIGNOFF PASS in the
+same run). 44 of its 47 spec items passed; the three missed are rows of the
+project's own on the pixel's supply, listed on signoff/pending. Every row of
+the specification was met. In the test-mode run driven by the sequencer's
+logic every reading lay within 1 % of its pixel's current at every corner
+(worst -0.369 %, sf). That run, the monitor bench, the tile's copier bench
+and the supply bench use ngspice's Sparse solver: with KLU the test-mode run
+at ff and sf (70 C) had not finished after 120 minutes in the CI run of
+2026-12-23, because KLU's steps failed to converge while the monitor line
+climbed from its park (design note "Column bench run time"). The whole CI
+script took 43 min 53 s (2,633 s) on 8 cores with nothing else running, over
+the plan's 30 minutes; with eight runs side by side the test-mode run took
+11.3 to 12.7 minutes a corner, the monitor bench 9.6 to 10.9 and the column
+bench 3.6 to 4.9. An earlier CI run without the two supply benches, on a
+machine about three times slower, took 1 h 58 min (7,097 s). The analog figures come from the extracted pixel
 at all sixteen sites and the merged extractions of the drawn DAC and bias,
 with the precharge buffer, the level shifters and the conveyor simulated
 from their schematics, which is why signoff reports those rows as met on the
@@ -237,15 +240,27 @@ same transistors, and the sequencer rows come from its RTL on the model
 | the same at code 32 (own) | -1 to 1 | -0.51 to 0.44 | % | tt | met |
 | samples not monotonic at carries 1-2, 3-4, 7-8, 15-16, 31-32 (own) | at most 0 | 0 | of 30 | tt | met |
 | code 1, 2, 4 and 8 in a 15 us row after a code 63 row (own) | -2 to 2 | 0.37 | % | ff, code 2 | met |
+| LED current change for a 0.1 V change of the pixel's supply after programming, code 1 (own) | -1 to 1 | 1.67 | % | fs | missed |
+| the same at code 8 (own) | -1 to 1 | -0.93 | % | ff | met |
+| the same at code 32 (own) | -1 to 1 | -0.78 | % | fs | met |
+| the same at code 63, 3.0 V LED (own) | -1 to 1 | -3.97 | % | ss | missed |
+| the same at code 63, 3.5 V LED (own) | -1 to 1 | -4.15 | % | ss | missed |
+| copier error, codes 1 and 8, pixel's supply 25 mV below the edge's (own) | -3 to 3 | -1.36 | % | sf, code 1 | met |
 
 The column-to-column spread of the bias and DAC and their recovery, before
 and after the DAC's redesign, are tabled in the datasheet (section 11) and
-the design note "Column-to-column spread and DAC recovery". The one item
-left in signoff/pending is a tool row: the sign-off's extraction writes the
-isolated-well junctions of the drawn DAC and bias as capacitance only, and
-the combined library's junction cards stop every transient run, so `make
-wells` stands in for their leakage (design note "Isolated-well junctions of
-the DAC and bias cascodes"). The capm.10 check of the same CI run found no
+the design note "Column-to-column spread and DAC recovery". The held
+current against the pixel's own supply and the copier error with the
+pixel's supply offset are in the datasheet (section 12) and the design note
+"Held current against the pixel's own supply". signoff/pending holds the
+three missed supply rows (codes 1 and 63: the held gate follows the supply
+by 99.2 to 99.3 %, and vcas comes from the column edge, so the source loses
+Vsd with the pixel's supply; the redesign that refers the cascode's gate to
+the pixel's supply is not built yet) and a tool row: the sign-off's
+extraction writes the isolated-well junctions of the drawn DAC and bias as
+capacitance only, and the combined library's junction cards stop every
+transient run, so `make wells` stands in for their leakage (design note
+"Isolated-well junctions of the DAC and bias cascodes"). The capm.10 check of the same CI run found no
 straddle in the pixel (2 capacitors), the tile (16 capacitors) or the bias
 (4 capacitors), and no capacitor in the DAC.
 

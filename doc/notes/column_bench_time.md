@@ -248,3 +248,26 @@ The monitor bench, which took 33 to 50 minutes with KLU in the CI run of
 every corner. The column sign-off's spec items took 5,973 s and its faults
 428 s; the tile's spec items took 492 s. The plan's 30 minutes for the
 whole CI run are not met on this machine.
+
+### The CI run with the supply benches
+
+The CI script in a fresh clone with an empty HOME on 2026-12-24, with the
+supply and offset benches added (column SIGNOFF OPEN on three of the
+project's own supply rows, the other three sign-offs SIGNOFF PASS), took
+2,633 s on a faster machine than the run above, with nothing else running.
+Its runs took the wall times of the following table, eight runs side by side
+(from each run folder's deck to its figures).
+
+| Bench    | tt       | ss       | ff       | sf       | fs       | mismatch samples at tt |
+|----------|----------|----------|----------|----------|----------|------------------------|
+| testmode | 11.7 min | 12.6 min | 12.7 min | 12.1 min | 11.3 min |                        |
+| monitor  | 9.8 min  | 10.2 min | 9.6 min  | 10.9 min | 9.6 min  |                        |
+| column   | 4.3 min  | 4.5 min  | 4.3 min  | 4.9 min  | 4.1 min  | 3.6 to 4.3 min         |
+
+The column sign-off's spec items took 2,079 s and its faults 190 s; the
+tile's spec items took 250 s. Summed over the column's runs, the column
+bench took 3,724 s, the test-mode run 3,625 s, the monitor bench 3,000 s,
+the recovery bench 1,750 s (20 runs) and the supply and offset benches 513
+and 359 s: about 14,600 s in all, so that eight cores need about 30 minutes
+for the column's benches alone. The plan's 30 minutes for the whole CI run
+are not met.

@@ -658,8 +658,9 @@ The bench offset programs codes 1 and 8 with the pixel's supply 25 mV below
 the column edge's, equal to it and 25 mV above it; the precharge buffer's
 replica sits on the edge's supply, so the precharge carries the whole
 offset. The copier errors from
-`signoff sim signoff/column.toml offset --corner tt,ss,ff,sf,fs` (2026-12-24)
-are given in the following table, the worst over the corners.
+`signoff sim signoff/column.toml offset --corner tt,ss,ff,sf,fs` (2026-12-24;
+the CI run gave the same) are given in the following table, the worst over
+the corners.
 
 ============================ ============== ============== ============
 Case                         Code 1 (%)     Code 8 (%)     Row (own)

@@ -142,16 +142,58 @@ settles within 0.03 % of its figure without the offset; code 1 does not.
   1.6 to 2.1 % from it. The aim (code 1 within 1 % of its figure without the
   offset) is missed by the same margin.
 
-## 4. Not done yet
+## 4. First trials of the levers
 
-The redesign that the plan's section 6.5 asks for (the cascode's gate
-referred to the pixel's own supply, the source's margin kept at code 63, the
-gate following the supply more closely, and the precharge referred to the
-programmed row's supply) is not built, and no attempt at it has been run.
-Its rows stand on signoff/pending with the figures above. Section 4.1's
+Two trials ran on hand copies of the supply and offset decks, with the
+extracted pixel's netlist edited in the copy; nothing of them is drawn or
+committed to the pixel, and no reviewer has read them.
+
+Trial 1, the cascode's gate sampled in the pixel: a 5 V PMOS switch (W 0.42
+um, L 0.5 um, gate on prog_col_b) joins vcas to a node vcasl that drives the
+cascode's gate, with an ideal 20 fF capacitor from vcasl to the pixel's
+supply. While the row is programmed vcasl equals vcas; after prog_col_b
+rises it holds its voltage against the pixel's own supply.
+
+Trial 2, as trial 1, and the gate's 1.69 fF of wiring to the substrate
+moved to the pixel's supply in the netlist, as a stand-in for gate wiring
+shielded from the substrate by the supply (an n-well or a plate under it).
+
+LED current change for a 0.1 V change of the pixel's supply (%, fall /
+rise), supply bench:
+
+| Code (LED) | As built, tt  | Trial 1, tt   | Trial 2, tt   | As built, ss  | Trial 1, ss   | Trial 2, ss   |
+|------------|---------------|---------------|---------------|---------------|---------------|---------------|
+| 1 (3.0 V)  | -1.55 / +1.56 | -1.17 / +1.18 | -0.62 / +0.62 | -1.48 / +1.48 | -1.09 / +1.10 | -0.57 / +0.57 |
+| 8 (3.0 V)  | -0.87 / +0.86 | -0.59 / +0.59 | -0.31 / +0.31 | -0.82 / +0.80 | -0.53 / +0.53 | -0.28 / +0.28 |
+| 32 (3.0 V) | -0.74 / +0.62 | -0.28 / +0.28 | -0.15 / +0.15 | -0.78 / +0.61 | -0.26 / +0.26 | -0.14 / +0.14 |
+| 63 (3.0 V) | -3.31 / +1.66 | -0.25 / +0.25 | -0.18 / +0.17 | -3.97 / +2.01 | -0.26 / +0.26 | -0.19 / +0.19 |
+| 63 (3.5 V) | -3.43 / +1.74 | -0.28 / +0.28 | -0.21 / +0.20 | -4.15 / +2.13 | -0.32 / +0.30 | -0.25 / +0.23 |
+
+The sampled cascode gate removes code 63's loss of Vsd, and what is left is
+the gate's share, which falls by about half when the gate's wiring no
+longer sees the substrate. Trial 2 meets the 1 % row at every code at tt and
+ss; the aim of 0.3 % is still missed at codes 1 and 8.
+
+With trial 1 the offset deck's copier errors without an offset moved by
+-0.003 % (code 1) and -0.03 % (code 8) at tt, -0.02 % and -0.04 % at ss,
+and -0.03 % and +0.04 % at ff: the switch's charge on vcasl as prog_col_b rises
+shifts the source's Vsd by a little. The offset's shift of code 1 stays
+-1.80 % (tt) to -1.90 % (ff) for 25 mV below, since the precharge, not the
+hold, carries it.
+
+## 5. Not done yet
+
+The redesign is not built: the sampled cascode gate needs a switch and a
+capacitor of about 20 fF in the pixel (a 5 V PMOS gate of about 2.6 um by
+2.6 um, by hand from the kit's 5 V oxide, held in inversion at about 1.9 V),
+the gate's wiring must be kept off the substrate, and the precharge is not
+yet referred to the programmed row's supply, nor code 1 given a longer
+slot. Any change to the pixel's circuit is to be reviewed before it is
+built. The trials ran at tt and ss only, and with an ideal capacitor. The
+rows stay on signoff/pending with the figures of section 2. Section 4.1's
 headroom at code 63 is not redone yet.
 
-What the figures above say of the levers, by hand from them and not
+What the figures of section 2 say of the levers, by hand from them and not
 simulated:
 
 - With vdd_pixel - vcas held, the source keeps its Vsd, which would remove

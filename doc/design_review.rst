@@ -437,7 +437,8 @@ has not been built yet.
      - Open. The kit's model gives the source a Vdsat of 0.61 V (tt) and
        0.59 V (ss) at code 63 against a Vsd of 0.59 and 0.56 V as
        programmed, and a 0.1 V fall takes 0.077 to 0.079 V of it at every
-       corner. Section 4.1's headroom at code 63 is not redone yet.
+       corner. Section 4.1's headroom at code 63 is redone below for the
+       pixel as built.
      - bench supply, code 63 with 3.0 V and 3.5 V LEDs at every corner (ss
        and sf at 4.75 V)
    * - Q2
@@ -469,3 +470,23 @@ has not been built yet.
        source's Vsg falls by 0.71 to 0.84 mV for a 0.1 V fall, hand copies
        of the supply deck at tt and ss).
      - bench supply
+
+The headroom of the plan's section 4.1, redone at code 63 with a 3.5 V LED
+at 4.75 V on the pixel as built, is given in the following table. The
+figures come from hand copies of the supply deck with the devices' vds,
+vdsat and the anode saved, on the extracted pixel with the supply as
+programmed; the ss anode is 4.75 V less the two drops and the enable
+switch's 0.02 V, since it was not saved there.
+
+====== ====== =========== ============= ============= ============== ==============
+Corner Supply Anode (V)   Source Vsd    Source Vdsat  Cascode Vsd    Cascode Vdsat
+       (V)                (V)           (V)           (V)            (V)
+====== ====== =========== ============= ============= ============== ==============
+ss     4.75   about 3.68  0.552         0.593         0.503          0.207
+sf     4.75   3.693       0.633         0.667         0.403          0.246
+====== ====== =========== ============= ============= ============== ==============
+
+Source and cascode share 1.04 to 1.06 V. The source sits 0.03 to 0.04 V
+below its Vdsat at both corners, which the copy tolerates only because the
+cascode holds its Vsd equal while programming and while driving. The
+cascode keeps 0.16 to 0.30 V of margin, and the sf corner is the tighter.

@@ -191,7 +191,8 @@ yet referred to the programmed row's supply, nor code 1 given a longer
 slot. Any change to the pixel's circuit is to be reviewed before it is
 built. The trials ran at tt and ss only, and with an ideal capacitor. The
 rows stay on signoff/pending with the figures of section 2. Section 4.1's
-headroom at code 63 is not redone yet.
+headroom at code 63 is redone in the design review for the pixel as built,
+not yet for the change.
 
 What the figures of section 2 say of the levers, by hand from them and not
 simulated:

@@ -490,3 +490,101 @@ Source and cascode share 1.04 to 1.06 V. The source sits 0.03 to 0.04 V
 below its Vdsat at both corners, which the copy tolerates only because the
 cascode holds its Vsd equal while programming and while driving. The
 cascode keeps 0.16 to 0.30 V of margin, and the sf corner is the tighter.
+
+5.1 Review of the proposed sampled cascode gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change of trials 1 and 2 of the design note "Held current against the
+pixel's own supply" was reviewed before it is built, independently of the
+proposal, on edited copies of the supply, copier and vf decks and on decks
+of single devices, at ss, sf and fs. The proposal is a 5 V
+PMOS switch (W 0.42 um, L 0.5 um, on prog_col_b) that samples vcas onto a
+node vcasl driving the cascode's gate, held by a 5 V PMOS gate capacitor
+(W 2.6 um, L 2.6 um, about 19 fF at 1.9 V) to the pixel's supply, and the
+held gate's wiring shielded from the substrate. With it, a 0.1 V change of
+the pixel's supply moves code 63 by -0.25 to -0.34 % (ss, sf), against up
+to -4.15 % as built. The review judged it not yet sound to build, for the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The source is still below its Vdsat at code 63 with the change. At
+       vf 3.5 V and 4.75 V its Vsd is 0.519 V against 0.593 V (ss) and
+       0.600 V against 0.667 V (sf); the cascode takes the spare voltage
+       (0.539 V against 0.205 V at ss). The two Vdsat add to 0.80 V (ss)
+       and 0.91 V (sf), so moving vcas alone cannot give both devices a
+       margin at sf.
+     - high
+     - Open. A source with a lower Vdsat at code 63 (W 2 um at L 4 um
+       lowers it by about 1/sqrt(2) by square law, at some cost in gate
+       capacitance and code 1 settling), then vcas set for a stated
+       margin on each device after a 0.1 V fall at ss and sf, with the
+       cascode saturated while programming at ff, code 8.
+     - supply deck with the devices' vds and vdsat saved, ss, sf and fs,
+       with the change
+   * - R2
+     - The held cascode gate takes a pedestal when prog_col_b opens the
+       switch while the vcas line still moves from the row's own edge:
+       vcasl holds 3 to 44 mV above vcas, and the copier error at code 63
+       moves from +0.18 % to -1.51 % (ss) and -1.27 % (sf), within the
+       row's 3 % but half of it.
+     - medium
+     - Open. Sample vcasl on prog_gate_b with a dummy on prog_dummy, sized
+       for a pedestal near zero (a W 0.42 um dummy on a W 0.84 um switch
+       over-cancels, leaving vcasl about 19 mV below vcas).
+     - copier deck at ss and sf with the change, against the pixel as
+       built
+   * - R3
+     - The sampled gate alone leaves code 1 at 1.08 to 1.10 % for 0.1 V,
+       over the row's 1 %; with the gate's 1.69 fF to the substrate moved
+       to vdd in the netlist it is 0.56 to 0.66 %. That shield exists only
+       as a netlist edit.
+     - medium
+     - Open. Draw the shield under the gate's wiring with the sampled gate
+       and judge the row on the new extraction, which must show the
+       1.69 fF gone and not moved to another node.
+     - supply bench on the re-extracted pixel at every corner
+   * - R4
+     - 2.0 % of the drain's swing reaches vcasl through the cascode's
+       overlap, so code 63 moves by -1.09 % (ss) and -0.96 % (sf) as the
+       LED's forward voltage goes from 2.5 to 3.5 V, against -0.32 % as
+       built. No row fails.
+     - low
+     - Mostly the triode source of R1; a larger hold capacitor lowers the
+       share in proportion.
+     - copier and vf decks at ss and sf with the change
+   * - R5
+     - vcasl is a node of about 23 fF, so 0.01 fF from a line that swings
+       5 V moves it by about 2.2 mV, about 0.1 % at code 63 (hand
+       calculation from the copier runs' 0.045 % per mV). mon_sel_b in
+       test mode and data and data_b during display matter most.
+     - low
+     - Keep vcasl's wiring under about 0.02 fF from mon_sel_b, write, data
+       and data_b, draw the capacitor at about 2.66 um square inside the
+       copier block's n-well and clear of the MIM capacitor, and rerun the
+       monitor bench on the re-extracted pixel.
+     - not run; no layout was drawn
+
+The same review found these cases sound with the change. Programming and
+code 1 settling are unchanged, since vcasl equals vcas within 0.1 mV
+through the DAC-only phase (copier error at code 1 +0.94 % against +0.93 %
+at ss, +1.09 % against +1.06 % at sf). Before the first programming vcasl
+follows vdd, so the cascode is off and no LED draws more than 0.42 nA with
+unwritten latches. A row's first programming kicks vcas by 103 mV, back
+within 0.1 mV after 1 us. While an LED is off vcasl rises by 0.14 to
+0.18 V and returns within 0.1 mV on turn-on, and the current is back
+within 0.004 % 4 to 5 us after turn-on at code 1, as fast as the pixel as
+built. The capacitor stays in inversion in hold at every corner run (Vsg
+1.78 to 2.01 V). vcasl leaks 2.7 fA at 70 C in an operating-point deck,
+about 1.9 mV over a 16.7 ms frame and about -0.07 % at code 63. The tt and
+ff corners, the offset, start-up, droop, monitor, test-mode and column
+benches, several rows programmed together and mismatch were not run with
+the change.

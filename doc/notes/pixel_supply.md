@@ -190,7 +190,17 @@ the gate's wiring must be kept off the substrate, and the precharge is not
 yet referred to the programmed row's supply, nor code 1 given a longer
 slot. Any change to the pixel's circuit is to be reviewed before it is
 built. The trials ran at tt and ss only, and with an ideal capacitor. The
-rows stay on signoff/pending with the figures of section 2. Section 4.1's
+rows stay on signoff/pending with the figures of section 2.
+
+The change was reviewed before it is built (design review, section 5.1).
+With the capacitor drawn as a 5 V PMOS gate the supply figures hold (code
+63 within -0.34 % at ss and sf), but the review found it not yet sound to
+build: the source stays below its Vdsat at code 63 (R1), so it needs a
+lower Vdsat there, for example a wider source; prog_col_b leaves a pedestal
+of up to 44 mV on vcasl, which moves code 63's copier error by up to
+-1.7 % (R2), so the sample belongs on prog_gate_b with a dummy; and the
+gate's shield from the substrate must be drawn and extracted (R3). The next
+proposal takes these and is reviewed again before it is built. Section 4.1's
 headroom at code 63 is redone in the design review for the pixel as built,
 not yet for the change.
 

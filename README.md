@@ -196,8 +196,9 @@ and the supply bench use ngspice's Sparse solver: with KLU the test-mode run
 at ff and sf (70 C) had not finished after 120 minutes in the CI run of
 2026-12-23, because KLU's steps failed to converge while the monitor line
 climbed from its park (design note "Column bench run time"). The whole CI
-script took 43 min 53 s (2,633 s) on 8 cores with nothing else running, over
-the plan's 30 minutes; with eight runs side by side the test-mode run took
+script took 43 min 53 s (2,633 s) on 8 cores with nothing else running, and
+a second run of it later that day 38 min 45 s (2,325 s), both over the
+plan's 30 minutes; with eight runs side by side the test-mode run took
 11.3 to 12.7 minutes a corner, the monitor bench 9.6 to 10.9 and the column
 bench 3.6 to 4.9. An earlier CI run without the two supply benches, on a
 machine about three times slower, took 1 h 58 min (7,097 s). The analog figures come from the extracted pixel

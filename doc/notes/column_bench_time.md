@@ -269,5 +269,7 @@ tile's spec items took 250 s. Summed over the column's runs, the column
 bench took 3,724 s, the test-mode run 3,625 s, the monitor bench 3,000 s,
 the recovery bench 1,750 s (20 runs) and the supply and offset benches 513
 and 359 s: about 14,600 s in all, so that eight cores need about 30 minutes
-for the column's benches alone. The plan's 30 minutes for the whole CI run
-are not met.
+for the column's benches alone. A second run of the CI script later that
+day, with two other ngspice runs beside it for its first ten minutes, took
+2,325 s (column spec items 1,838 s) and gave the same sign-off tables. The
+plan's 30 minutes for the whole CI run are not met.

@@ -21,33 +21,11 @@ source [file join $root layout sink_array.tcl]
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc clear {layers x1 y1 x2 y2} {
     box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     foreach layer $layers {
         erase $layer
     }
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# via1 with pads long in y
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
-    square via1 $x $y 0.26
 }
 
 # via1 with pads long in x, for metal 1 lines in tight rows
@@ -57,34 +35,16 @@ proc via1_flat {x y} {
     square via1 $x $y 0.26
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    square via2 $x $y 0.28
-}
-
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     square via3 $x $y 0.32
 }
 
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect metal5 [expr {$x - 0.72}] [expr {$y - 0.72}] [expr {$x + 0.72}] [expr {$y + 0.72}]
-    square via4 $x $y 1.18
-}
-
 # metal 1 to metal 3
 proc stack12 {x y} {
     via1 $x $y
     via2 $x $y
-}
-
-proc mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    square mcon $x $y 0.17
 }
 
 # contact across the end of a horizontal strip, centred at x, y
@@ -102,29 +62,6 @@ proc poly_contact {x1 x2 y} {
     rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
     rect viali  $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.115}] [expr {$x2 + 0.06}] [expr {$y + 0.115}]
-}
-
-# tap strip with contacts and local interconnect along its length, and
-# metal 1 on request
-proc tap_strip {diffusion contact x1 y1 x2 y2 {metal 1}} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.17}] [expr {$y - 0.085}] [expr {$x2 - 0.17}] [expr {$y + 0.085}]
-        rect locali   [expr {$x1 + 0.09}] [expr {$y - 0.085}] [expr {$x2 - 0.09}] [expr {$y + 0.085}]
-        if {$metal} {
-            rect mcon   [expr {$x1 + 0.26}] [expr {$y - 0.085}] [expr {$x2 - 0.26}] [expr {$y + 0.085}]
-            rect metal1 [expr {$x1 + 0.2}]  [expr {$y - 0.145}] [expr {$x2 - 0.2}]  [expr {$y + 0.145}]
-        }
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.17}] [expr {$x + 0.085}] [expr {$y2 - 0.17}]
-        rect locali   [expr {$x - 0.085}] [expr {$y1 + 0.09}] [expr {$x + 0.085}] [expr {$y2 - 0.09}]
-        if {$metal} {
-            rect mcon   [expr {$x - 0.085}] [expr {$y1 + 0.26}] [expr {$x + 0.085}] [expr {$y2 - 0.26}]
-            rect metal1 [expr {$x - 0.145}] [expr {$y1 + 0.2}]  [expr {$x + 0.145}] [expr {$y2 - 0.2}]
-        }
-    }
 }
 
 proc place {instance cell x y {orientation 0}} {

@@ -21,44 +21,10 @@ snap internal
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    square via2 $x $y 0.28
-}
-
 proc via3 {x y} {
     square metal3 $x $y 0.4
     square metal4 $x $y 0.4
     square via3 $x $y 0.32
-}
-
-# local interconnect to metal 1, with enough metal 1 to stand alone
-proc mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    square mcon $x $y 0.17
 }
 
 # contacts onto a rail or track whose metal 1 is drawn separately
@@ -87,24 +53,6 @@ proc contact_column {contact x y1 y2 {metal 1}} {
     if {$metal} {
         rect mcon   [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
         rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-    }
-}
-
-# tap strip with its contacts, local interconnect and metal 1 along it
-proc tap_strip {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.17}] [expr {$y - 0.085}] [expr {$x2 - 0.17}] [expr {$y + 0.085}]
-        rect locali   [expr {$x1 + 0.09}] [expr {$y - 0.085}] [expr {$x2 - 0.09}] [expr {$y + 0.085}]
-        rect mcon     [expr {$x1 + 0.26}] [expr {$y - 0.085}] [expr {$x2 - 0.26}] [expr {$y + 0.085}]
-        rect metal1   [expr {$x1 + 0.2}]  [expr {$y - 0.145}] [expr {$x2 - 0.2}]  [expr {$y + 0.145}]
-    } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.17}] [expr {$x + 0.085}] [expr {$y2 - 0.17}]
-        rect locali   [expr {$x - 0.085}] [expr {$y1 + 0.09}] [expr {$x + 0.085}] [expr {$y2 - 0.09}]
-        rect mcon     [expr {$x - 0.085}] [expr {$y1 + 0.26}] [expr {$x + 0.085}] [expr {$y2 - 0.26}]
-        rect metal1   [expr {$x - 0.145}] [expr {$y1 + 0.2}]  [expr {$x + 0.145}] [expr {$y2 - 0.2}]
     }
 }
 

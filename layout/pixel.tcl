@@ -19,51 +19,10 @@ source [file join $root layout pixel_tracks.tcl]
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via1 with metal 1 and metal 2 pads, long in y
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    square via2 $x $y 0.28
-}
-
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     square via3 $x $y 0.32
-}
-
-proc via4 {x y} {
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect metal5 [expr {$x - 0.72}] [expr {$y - 0.72}] [expr {$x + 0.72}] [expr {$y + 0.72}]
-    square via4 $x $y 1.18
-}
-
-# local interconnect to metal 1
-proc mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    square mcon $x $y 0.17
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc horizontal {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # substrate or well tap with its contact up to metal 1

@@ -37,11 +37,12 @@ ramp on (4.3 us reached after 160 s). With Sparse the ff and sf runs took
 122 and 132 s, and every current agreed with KLU's within 0.011 %. The copier,
 settling and start-up decks at ff ran as fast with KLU as with Sparse (72
 against 80 s, 101 against 109 s, 52 against 93 s, each alone), so they keep
-KLU. A hand copy of
-the supply deck (tt) wrote the LED currents every step: every current has
-settled within 1 us of a ramp's end, and each returns to its first reading
-within 0.01 % after the supply returns, so the 5 us wait and the 2 us
-averages read settled values.
+KLU.
+
+A hand copy of the supply deck (tt) wrote the LED currents every step.
+Every current has settled within 1 us of a ramp's end, and each returns to
+its first reading within 0.01 % after the supply returns, so the 5 us wait
+and the 2 us averages read settled values.
 
 ## 2. Before any change
 
@@ -140,13 +141,13 @@ settles within 0.03 % of its figure without the offset; code 1 does not.
 - The offset row (within 3 %) is met at every corner, since code 1's copier
   error without the offset lies at +0.7 to +1.7 % here and the offset takes
   1.6 to 2.1 % from it. The aim (code 1 within 1 % of its figure without the
-  offset) is missed by the same margin.
+  offset) is missed, since the shift is 1.6 to 2.1 %.
 
 ## 4. First trials of the levers
 
 Two trials ran on hand copies of the supply and offset decks, with the
-extracted pixel's netlist edited in the copy; nothing of them is drawn or
-committed to the pixel, and no reviewer has read them.
+extracted pixel's netlist edited in the copy. Nothing of them is drawn or
+committed to the pixel.
 
 Trial 1, the cascode's gate sampled in the pixel: a 5 V PMOS switch (W 0.42
 um, L 0.5 um, gate on prog_col_b) joins vcas to a node vcasl that drives the

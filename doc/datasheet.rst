@@ -711,9 +711,9 @@ offset takes most of code 1's budget; code 8 does not move.
   programming moves code 1 by up to 1.67 % and code 63 by up to -4.15 %
   (section 12). The redesign that refers the cascode's gate to the pixel's
   supply is not built yet.
-- The CI run of 2026-12-24 took 43 min 53 s (2,633 s) on 8 cores, and a
-  second run of it later that day 38 min 45 s (2,325 s), both over the
-  plan's 30 minutes. With eight runs side by side the test-mode run took
+- Three CI runs of 2026-12-24 took 43 min 53 s (2,633 s), 38 min 45 s
+  (2,325 s) and 33 min 5 s (1,985 s) on 8 cores, all over the plan's 30
+  minutes. In the first, with eight runs side by side, the test-mode run took
   11.3 to 12.7 minutes a corner, the monitor bench 9.6 to 10.9 and the
   column bench 3.6 to 4.9; the test-mode, monitor, tile and supply benches
   use ngspice's Sparse solver, since with KLU the test-mode run at 70 C

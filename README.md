@@ -195,13 +195,15 @@ logic every reading lay within 1 % of its pixel's current at every corner
 and the supply bench use ngspice's Sparse solver: with KLU the test-mode run
 at ff and sf (70 C) had not finished after 120 minutes in the CI run of
 2026-12-23, because KLU's steps failed to converge while the monitor line
-climbed from its park (design note "Column bench run time"). The whole CI
-script took 43 min 53 s (2,633 s) on 8 cores with nothing else running, and
-a second run of it later that day 38 min 45 s (2,325 s), both over the
-plan's 30 minutes; with eight runs side by side the test-mode run took
-11.3 to 12.7 minutes a corner, the monitor bench 9.6 to 10.9 and the column
-bench 3.6 to 4.9. An earlier CI run without the two supply benches, on a
-machine about three times slower, took 1 h 58 min (7,097 s). The analog figures come from the extracted pixel
+climbed from its park (design note "Column bench run time"). Three runs of
+the whole CI script on 8 cores on 2026-12-24 took 43 min 53 s (2,633 s), 38 min
+45 s (2,325 s, with two other ngspice runs beside it for its first ten
+minutes) and 33 min 5 s (1,985 s), all over the plan's 30 minutes, with the
+same sign-off tables. In the first, with eight runs side by side, the
+test-mode run took 11.3 to 12.7 minutes a corner, the monitor bench 9.6 to
+10.9 and the column bench 3.6 to 4.9. An earlier CI run without the two
+supply benches, on a machine about three times slower, took 1 h 58 min
+(7,097 s). The analog figures come from the extracted pixel
 at all sixteen sites and the merged extractions of the drawn DAC and bias,
 with the precharge buffer, the level shifters and the conveyor simulated
 from their schematics, which is why signoff reports those rows as met on the

@@ -271,5 +271,6 @@ the recovery bench 1,750 s (20 runs) and the supply and offset benches 513
 and 359 s: about 14,600 s in all, so that eight cores need about 30 minutes
 for the column's benches alone. A second run of the CI script later that
 day, with two other ngspice runs beside it for its first ten minutes, took
-2,325 s (column spec items 1,838 s) and gave the same sign-off tables. The
-plan's 30 minutes for the whole CI run are not met.
+2,325 s (column spec items 1,838 s), and a third, with nothing else
+running, 1,985 s (column spec items 1,562 s); both gave the same sign-off
+tables. The plan's 30 minutes for the whole CI run are not met.

@@ -182,6 +182,34 @@ shifts the source's Vsd by a little. The offset's shift of code 1 stays
 -1.80 % (tt) to -1.90 % (ff) for 25 mV below, since the precharge, not the
 hold, carries it.
 
+Trial 3 follows the review's R1 and R2, on the review's edited decks at ss
+and sf: the source widened to W 2 um at L 4 um, the cascode's gate sampled
+by one W 0.42 um switch on prog_gate_b (3b) or by a W 0.84 um switch on
+prog_gate_b with a W 0.42 um dummy on prog_dummy (3a), held by the 5 V PMOS
+gate capacitor (W 2.6 um, L 2.6 um), and the gate's 1.69 fF to the
+substrate moved to vdd as in trial 2. The figures are the supply bench's
+change for 0.1 V and the copier bench's errors (%), against the pixel as
+built (copier errors as built from the review's runs of the same decks).
+
+| Figure                  | As built, ss | As built, sf | 3a, ss | 3a, sf | 3b, ss | 3b, sf |
+|-------------------------|--------------|--------------|--------|--------|--------|--------|
+| supply change, code 1   | +1.48        | +1.43        | +0.66  | +0.63  | +0.65  | +0.61  |
+| supply change, code 8   | -0.82        | -0.82        | +0.40  | +0.40  | +0.39  | +0.39  |
+| supply change, code 32  | -0.78        | -0.69        | -0.21  | -0.21  | +0.20  | -0.20  |
+| supply change, code 63  | -3.97        | -3.09        | -0.16  | -0.16  | -0.15  | -0.15  |
+| the same, 3.5 V LED     | -4.15        | -3.27        | -0.17  | -0.18  | -0.16  | -0.17  |
+| copier error, code 1    | +0.93        | +1.06        | +1.15  | +1.49  | +0.90  | +1.31  |
+| copier error, code 8    | +0.41        | +0.50        | +0.75  | +0.84  | +0.52  | +0.69  |
+| copier error, code 63   | +0.18        | +0.18        | +0.38  | +0.40  | +0.15  | +0.18  |
+
+The single switch on prog_gate_b (3b) leaves code 63's copier error where
+it was and meets the 1 % supply row at every code at ss and sf. The wider
+source costs up to 0.25 % of code 1's copier error at sf and 0.2 % at code
+8. The source's Vsd at code 63 with the 3.5 V LED is 0.52 V at ss and
+0.60 V at sf in 3b; by square law its Vdsat there is about 0.42 and 0.47 V,
+which was not read from the model. Trial 3 was not reviewed, ran at two
+corners only, and still takes the shield as a netlist edit.
+
 ## 5. Not done yet
 
 The redesign is not built: the sampled cascode gate needs a switch and a

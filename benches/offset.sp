@@ -29,9 +29,9 @@ biolux-column: copier error with the pixel's supply apart from the column edge's
 * ---------------------------------------------------------------------------
 * The pixels' own supplies (the column edge is in models/edge.spice)
 * ---------------------------------------------------------------------------
+
 vsupply_low vdd_low 0 pwl(0 0 1u {vdd-offset})
 vsupply_high vdd_high 0 pwl(0 0 1u {vdd+offset})
-
 
 * ---------------------------------------------------------------------------
 * 1.8 V inputs through 1 kOhm

@@ -657,7 +657,8 @@ vcas comes from the column edge, so the source loses 0.08 V of Vsd for a
 The bench offset programs codes 1 and 8 with the pixel's supply 25 mV below
 the column edge's, equal to it and 25 mV above it; the precharge buffer's
 replica sits on the edge's supply, so the precharge carries the whole
-offset. The copier errors from
+offset. This bench writes no other row's latch during its slots and reads
+each LED at 3.0 V only, unlike the copier bench. The copier errors from
 `signoff sim signoff/column.toml offset --corner tt,ss,ff,sf,fs` (2026-12-24;
 the CI run gave the same) are given in the following table, the worst over
 the corners.

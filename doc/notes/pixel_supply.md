@@ -212,6 +212,13 @@ corners only, and still takes the shield as a netlist edit.
 
 ## 5. Not done yet
 
+The offset bench programs its rows without the other rows' latch writes
+at the edges of the write window and reads each LED at 3.0 V only, so its
+copier errors are not taken at the worst timing and forward voltage that the
+datasheet allows, as the copier bench's are. Its shifts from no offset are
+the offset's own share; the copier bench with the pixel's supply offset is
+not built.
+
 The redesign is not built: the sampled cascode gate needs a switch and a
 capacitor of about 20 fF in the pixel (a 5 V PMOS gate of about 2.6 um by
 2.6 um, by hand from the kit's 5 V oxide, held in inversion at about 1.9 V),

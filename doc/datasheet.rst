@@ -47,7 +47,9 @@ Features:
   0.51 % at code 32, every sample monotonic at the major carries
 - a low code after a full-scale row within 0.37 % in a 15 us row
 - copier error within 1 % at codes 8 and 63 over the five corners, with
-  10 ns row-strobe edges and latch writes of other rows in the slot
+  10 ns row-strobe edges, latch writes of other rows in the slot and the
+  specification's 1 pF on col; without it the copier error at code 8
+  exceeds 1 %
 - 18 latch writes of other rows in each 15 us row slot
 - droop under 0.3 % over a 16.7 ms frame at 70 C
 - 15 us row slot, 100 us power-up time
@@ -122,10 +124,18 @@ vddl                        1.71   1.8     1.89   V
 temperature                 0      27      70     C
 iref                               1.00           uA
 LED forward voltage at 1 uA 2.5    3.0     3.5    V
-column load                        1              pF
+column load on col, added          1              pF
 vtest                       2.5    3.0     3.5    V
 mon voltage                 1.5    2.5     3.5    V
 =========================== ====== ======= ====== ====
+
+The column load is the specification's 1 pF on col. The column does not
+contain it: col is internal to the subcircuit column and carries only the
+6 fF of its wiring. Every bench that lets col move, except the column
+bench, adds the 1 pF on col, so every copier, settling and write-window
+figure of this datasheet is taken with it in place. The column bench,
+which gives the spread at code 32, the PWM check and the overhead, runs
+the subcircuit column as it is, without it.
 
 5. Electrical characteristics
 -----------------------------
@@ -313,6 +323,8 @@ ff     0                  -0.176
 sf     0                  -0.369
 fs     0                  -0.045
 ====== ================== ===============
+
+These figures carry no mismatch of the conveyor.
 
 The sequencer drops mon_sel one clock cycle after the end of the measure
 strobe, so the charge taken when the monitor switch opens stays outside

@@ -15,8 +15,9 @@ the held gate. The source's
 own threshold and mobility therefore cancel. A PMOS cascode under the source
 keeps its drain voltage the same while programming and while driving the LED,
 and both calibration switches land on the column line, where a half-size
-dummy and 1 pF absorb their charge. A one-bit latch in the pixel switches the
-LED for binary-coded PWM.
+dummy and the specification's 1 pF column load, which the column does not
+contain and the copier benches add on col, absorb their charge. A one-bit
+latch in the pixel switches the LED for binary-coded PWM.
 
 ## 1. Block diagram
 
